@@ -1,0 +1,52 @@
+# flagic: the programmable switched-capacitor GIC biquad on IHP SG13G2.
+#
+#   make typical           the whole filter at typical, band-pass, 20 kHz, Q = 4: prints f0 and Q
+#   make trim CORNER=slow  production trim at a corner's process, 3.3 V, 27 C, then the verify run
+#   make thd | noise | pm | psrr | idd | modes | startup | codes
+#                          one bench of signoff/flagic.toml at CORNER (default tt)
+#   make test              the tool's tests (pytest), then `signoff run` on every configuration
+#
+# `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIM = signoff sim signoff/flagic.toml
+
+.PHONY: setup typical trim thd noise pm psrr idd modes startup codes pytest signoff test clean
+
+# The Python tool `flagic` (numpy and scipy) and pytest, from PyPI.
+build/.setup: pyproject.toml $(wildcard flagic/*.py)
+	$(PYTHON) -m pip install --quiet --upgrade . pytest
+	@mkdir -p build && touch $@
+
+setup: build/.setup
+
+typical: build/.setup
+	$(SIM) typical --corner tt | tee build/typical.log
+	@grep -Eo 'f0_hz=[^,]+' build/typical.log | sed 's/=/ = /'
+	@grep -Eo '(^|[ ,])q=[^,]+' build/typical.log | sed 's/^[ ,]*//; s/=/ = /'
+
+trim: build/.setup
+	$(SIM) trim --corner $(CORNER)
+
+thd noise pm psrr idd modes startup codes: build/.setup
+	$(SIM) $@ --corner $(CORNER)
+
+pytest: build/.setup
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration in signoff/, whole; its wall time is printed. SIGNOFF FAIL or ERROR fails.
+signoff: build/.setup
+	@set -o pipefail; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

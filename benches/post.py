@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Post-processing of flagic's whole-filter records: prints `name = number` figures.
+
+    post.py alternation FILE     the patterns at the half clock and at fclk/2 (design review R1,
+                                 second review case 1)
+    post.py psr AVDD VIN         20 kHz gain from AVDD and from VIN, and their ratio psr_db
+    post.py thd FILE             harmonics 2 to 5 against the fundamental at 20 kHz
+    post.py modes F0 F1 F2 F3    each mode's poles, gains at DC and at the step's edge, patterns
+
+Raw files are named relative to $SIGNOFF_DIR when it is set. The clock rises at t = 0 and phase 1
+runs while it is high, so the end of phase 1 is at k/fclk + 0.45/fclk and the end of phase 2 at
+k/fclk + 0.95/fclk.
+
+The half-clock pattern: VOUT sampled at the end of every half clock, h[k], filtered by the
+binomial kernel (-1 4 -6 4 -1)/16, which passes a pattern that reverses every half clock with
+gain 1 and a 20 kHz signal with a gain of about 2e-6; the figure is the largest |filtered|
+value in a window, in mV. The fclk/2 pattern is the same on the once-a-clock samples.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+from flagic.rawfile import read_vector
+from flagic.ring import fit_record
+
+FCLK = 1e6
+TSTEP = 10e-6           # the benches' input step
+VSTEP = 0.1
+KERNEL = np.array([-1, 4, -6, 4, -1]) / 16.0
+
+
+def load(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return read_vector(os.path.join(folder, name), "v(vout)")
+
+
+def at(t, x, times):
+    return np.interp(times, t, x)
+
+
+def pattern_mv(t, x, t1, t2, per_clock):
+    """The largest pattern amplitude between t1 and t2 (mV): per_clock 2 for the half clock."""
+    k = np.arange(math.ceil(t1 * FCLK * per_clock), math.floor(t2 * FCLK * per_clock))
+    if per_clock == 2:
+        times = (k // 2) / FCLK + np.where(k % 2 == 0, 0.45, 0.95) / FCLK   # ends of P1, P2
+    else:
+        times = k / FCLK + 0.45 / FCLK
+    h = at(t, x, times)
+    if len(h) < len(KERNEL):
+        sys.exit(f"post: the window {t1:g} to {t2:g} s holds too few samples")
+    return 1e3 * float(np.max(np.abs(np.convolve(h, KERNEL, mode="valid"))))
+
+
+def print_patterns(t, x, suffix=""):
+    """Early (after the start, before the step) and late (the record's last 20 us) windows."""
+    early = (2e-6, TSTEP - 0.5e-6)
+    late = (t[-1] - 20e-6, t[-1] - 1e-6)
+    hc_early = pattern_mv(t, x, *early, per_clock=2)
+    hc_late = pattern_mv(t, x, *late, per_clock=2)
+    c2_early = pattern_mv(t, x, *early, per_clock=1)
+    c2_late = pattern_mv(t, x, *late, per_clock=1)
+    print(f"alt_hc_mv{suffix} = {hc_late:.4g}")
+    print(f"alt_hc_early_mv{suffix} = {hc_early:.4g}")
+    print(f"alt_c2_mv{suffix} = {c2_late:.4g}")
+    print(f"alt_c2_early_mv{suffix} = {c2_early:.4g}")
+
+
+def tone(t, x, f, t1, t2):
+    """Amplitude of the f component of x over [t1, t2] (a whole number of periods of f)."""
+    n = 4096
+    times = t1 + (t2 - t1) * np.arange(n) / n
+    y = at(t, x, times)
+    y = y - y.mean()
+    return 2 * abs(np.sum(y * np.exp(-2j * math.pi * f * times))) / n
+
+
+def psr(avdd_raw, vin_raw, f=20e3, avdd_amp=0.02, vin_amp=0.05):
+    t1, t2 = 250e-6, 300e-6
+    ta, xa = load(avdd_raw)
+    tv, xv = load(vin_raw)
+    g_avdd = tone(ta, xa, f, t1, t2) / avdd_amp
+    g_vin = tone(tv, xv, f, t1, t2) / vin_amp
+    print(f"gain_avdd_db = {20 * math.log10(g_avdd):.4g}")
+    print(f"gain_vin_db = {20 * math.log10(g_vin):.4g}")
+    print(f"psr_db = {20 * math.log10(g_vin / g_avdd):.4g}")
+
+
+def thd(raw, f=20e3):
+    t, x = load(raw)
+    t1, t2 = 200e-6, 300e-6
+    a1 = tone(t, x, f, t1, t2)
+    harmonics = [tone(t, x, k * f, t1, t2) for k in range(2, 6)]
+    print(f"fundamental_mv = {1e3 * a1:.4g}")
+    print(f"thd_dbc = {20 * math.log10(math.sqrt(sum(a * a for a in harmonics)) / a1):.4g}")
+
+
+def modes(*raws):
+    names = ("bp", "lp", "hp", "notch")
+    for name, raw in zip(names, raws):
+        t, x = load(raw)
+        ring = fit_record(t, x, FCLK)
+        before = float(np.mean(at(t, x, np.arange(5, 10) * 1e-6 + 0.45e-6)))
+        edge = float(at(t, x, [TSTEP + 1.45e-6])[0])
+        print(f"f0_hz_{name} = {ring.f0_hz:.6g}")
+        print(f"q_{name} = {ring.q:.5g}")
+        print(f"dc_gain_{name} = {(ring.offset - before) / VSTEP:.4g}")
+        print(f"edge_gain_{name} = {(edge - before) / VSTEP:.4g}")
+        print_patterns(t, x, f"_{name}")
+
+
+def main(argv):
+    if not argv:
+        sys.exit(__doc__)
+    command, files = argv[0], argv[1:]
+    if command == "alternation":
+        print_patterns(*load(files[0]))
+    elif command == "psr":
+        psr(*files)
+    elif command == "thd":
+        thd(*files)
+    elif command == "modes":
+        modes(*files)
+    else:
+        sys.exit(f"post: unknown command {command}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
