@@ -30,10 +30,10 @@ foreach md 0 1 2 3
         op
         let d1 = 1000*abs(v(v1) - v(vcm))
         let d2 = 1000*abs(v(vout) - v(vcm))
-        if d1 > dc_max
+        if d1 gt dc_max
           let dc_max = d1
         end
-        if d2 > dc_max
+        if d2 gt dc_max
           let dc_max = d2
         end
         foreach lp 1 2
@@ -67,10 +67,10 @@ foreach md 0 1 2 3
           meas ac phu find tph at=ugf
           let pmx = 180 + phu
           echo "case mode=$md F=$fc Q=$qc clk=$ck loop=A$lp: ugf = $&ugf pm = $&pmx"
-          if pmx < pm_min
+          if pmx lt pm_min
             let pm_min = pmx
           end
-          if ugf < ugf_min
+          if ugf lt ugf_min
             let ugf_min = ugf
           end
           let cases = cases + 1

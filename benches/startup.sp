@@ -1,0 +1,86 @@
+flagic_bias start-up from the zero state: 10 us AVDD ramp, both op-amps as its loads
+* The bias feeds the two op-amps (IB1 -> XA1, IB2 -> XA2), each a follower of VCM with 10 pF, as
+* in the filter. AVDD ramps 0 -> {vdd} in 10 us from t = 0 through 5 Ohm (bench source
+* resistance); VCM ramps with it: a PWL 0 -> {vdd/2} in 10 us through 1 kOhm (the reference's
+* source impedance). The zero state: every mirror gate starts at its supply (.ic; both supplies
+* are 0 V at t = 0) and the run uses uic, so no operating point is computed before the ramp.
+* The `op` at full supply first gives the DC value of each output current (the PWL sources take
+* their DC value there).
+* Figures:
+*   bias_ua          DC output current of IB1 (the op-amp reference current) at full supply
+*   t_start_us       time after the ramp's end (10 us) until both outputs IB1, IB2 are within 10 %
+*                    of their DC values and stay there to the end of the run (0 if before the end)
+*   t_band_us        the same time counted from t = 0 (the ramp's start)
+*   i_startup_ua     current of the start-up circuit (MS, MPX, MQ) at the end of the run
+*   bias_dc_err_pct  IB1 at the end of the run against its DC value, %
+.csparam vdd = {vdd}
+
+* supply: 0 -> vdd in 10 us, 5 Ohm source resistance (bench only)
+VDDS avdds 0 DC {vdd} PWL(0 0 10u {vdd})
+RVDD avdds avdd 5
+* VCM: 0 -> vdd/2 in 10 us with AVDD, 1 kOhm source impedance (bench only)
+VCMS vcms 0 DC {vdd/2} PWL(0 0 10u {vdd/2})
+RVCM vcms vcm 1k
+
+XBIAS ib1b ib2b avdd 0 flagic_bias
+* VM1, VM2 measure the output currents (bench-only ammeters)
+VM1 ib1 ib1b DC 0
+VM2 ib2 ib2b DC 0
+XA1 vcm o1 o1 ib1 avdd 0 flagic_opamp
+CO1 o1 0 10p
+XA2 vcm o2 o2 ib2 avdd 0 flagic_opamp
+CO2 o2 0 10p
+
+* the zero state: PMOS mirror gates at AVDD, NMOS mirror gates at AVSS (both 0 V at t = 0)
+.ic v(xbias.pb)=0 v(xbias.nb)=0 v(ib1)=0 v(ib2)=0 v(xa1.n0)=0 v(xa2.n0)=0
+
+.save i(vm1) i(vm2) v(avdd) v(xbias.x) v(xbias.ri) v(xbias.nb) v(xbias.pb)
+.save @n.xbias.xms.nsg13_hv_nmos[ids] @n.xbias.xmpxa.nsg13_hv_pmos[ids]
+.save @n.xbias.xmq.nsg13_hv_pmos[ids]
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+let x = i(vm1)*1e6
+set bias_ua = "$&x"
+let x = i(vm2)*1e6
+set ib2_dc_ua = "$&x"
+tran 20n 40u 0 50n uic
+linearize i(vm1) i(vm2) @n.xbias.xms.nsg13_hv_nmos[ids] @n.xbias.xmpxa.nsg13_hv_pmos[ids] @n.xbias.xmq.nsg13_hv_pmos[ids]
+let r1 = i(vm1)*1e6/$bias_ua
+let r2 = i(vm2)*1e6/$ib2_dc_ua
+* grid times at which an output is more than 10 % off its DC value
+let off1 = abs(r1 - 1) gt 0.1
+let off2 = abs(r2 - 1) gt 0.1
+let tl1 = vecmax(off1*time)
+let tl2 = vecmax(off2*time)
+let tl = tl1
+if tl2 gt tl1
+  let tl = tl2
+end
+* the first grid time after the last one off: from t = 0, and from the ramp's end
+let x = (tl + 20n)*1e6
+set t_band_us = "$&x"
+let x = (tl + 20n - 10u)*1e6
+if x lt 0
+  let x = 0
+end
+set t_start_us = "$&x"
+let n = length(time) - 1
+let ims = @n.xbias.xms.nsg13_hv_nmos[ids]
+let impx = @n.xbias.xmpxa.nsg13_hv_pmos[ids]
+let imq = @n.xbias.xmq.nsg13_hv_pmos[ids]
+let x = (abs(ims[n]) + abs(impx[n]) + abs(imq[n]))*1e6
+set i_startup_ua = "$&x"
+let x = (r1[n] - 1)*100
+set bias_dc_err_pct = "$&x"
+echo "bias_ua = $bias_ua"
+echo "ib2_dc_ua = $ib2_dc_ua"
+echo "t_band_us = $t_band_us"
+echo "t_start_us = $t_start_us"
+echo "i_startup_ua = $i_startup_ua"
+echo "bias_dc_err_pct = $bias_dc_err_pct"
+.endc
+.end
