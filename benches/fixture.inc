@@ -14,14 +14,17 @@
 .param vcm = {vdd/2}
 .param bit(c, b) = {floor(c/pow(2, b)) - 2*floor(c/pow(2, b+1))}
 
-* AVDD: the regulator's 1 Ohm; psr_ac and psr_amp put a 20 kHz ripple on it where a bench asks.
+* AVDD: the regulator's 1 Ohm and the board's 100 nF bypass at the pin; psr_ac and psr_amp put a
+* 20 kHz ripple on it where a bench asks (the bypass passes it: its corner is 1.6 MHz).
 VAVDD avdd_s 0 dc {vdd} ac {psr_ac} sin({vdd} {psr_amp} 20k 0 0 0)
 RAVDD avdd_s avdd 1
+CAVDD avdd 0 100n
 VDVDD dvdd_s 0 {dvdd}
 RDVDD dvdd_s dvdd 1
-* VCM: a buffered reference of 50 Ohm output impedance.
+* VCM: a buffered reference of 50 Ohm output impedance with its 1 nF bypass at the pin.
 VVCM vcm_s 0 {vcm}
 RVCM vcm_s vcm 50
+CVCM vcm 0 1n
 * VIN: the sensor-side driver, 1 kOhm: a step of vstep at tstep with a 2 ns edge, a sine, or AC.
 VVIN vin_p 0 dc {vcm} pwl(0 {vcm} {tstep} {vcm} {tstep + 2n} {vcm + vstep})
 VTONE vin_s vin_p dc 0 ac {vin_ac} sin(0 {vin_amp} {vin_f} 0 0 0)

@@ -3,7 +3,7 @@
 
     post.py alternation FILE     the patterns at the half clock and at fclk/2 (design review R1,
                                  second review case 1)
-    post.py psr AVDD VIN         20 kHz gain from AVDD and from VIN, and their ratio psr_db
+    post.py psr VIN AVDD         band-pass gain at f0 from VIN, 20 kHz gain from AVDD, psr_db
     post.py thd FILE             harmonics 2 to 5 against the fundamental at 20 kHz
     post.py modes F0 F1 F2 F3    each mode's poles, gains at DC and at the step's edge, patterns
 
@@ -76,15 +76,39 @@ def tone(t, x, f, t1, t2):
     return 2 * abs(np.sum(y * np.exp(-2j * math.pi * f * times))) / n
 
 
-def psr(avdd_raw, vin_raw, f=20e3, avdd_amp=0.02, vin_amp=0.05):
-    t1, t2 = 250e-6, 300e-6
-    ta, xa = load(avdd_raw)
-    tv, xv = load(vin_raw)
-    g_avdd = tone(ta, xa, f, t1, t2) / avdd_amp
-    g_vin = tone(tv, xv, f, t1, t2) / vin_amp
-    print(f"gain_avdd_db = {20 * math.log10(g_avdd):.4g}")
+def clock_samples(t, x, t1):
+    """VOUT at the end of phase 1 of every clock from t1 to the record's end."""
+    tk = np.arange(math.ceil(t1 * FCLK), math.floor(t[-1] * FCLK)) / FCLK + 0.45 / FCLK
+    return tk, at(t, x, tk)
+
+
+def damped_fit(tk, xk, sigma, wd, t_origin, forced=None):
+    """Least squares on [cos wt, sin wt (forced, optional), damped pair, constant]."""
+    tau = tk - t_origin
+    decay = np.exp(-sigma * tau)
+    cols = [decay * np.cos(wd * tau), decay * np.sin(wd * tau), np.ones_like(tk)]
+    if forced:
+        cols = [np.cos(forced * tk), np.sin(forced * tk)] + cols
+    a = np.column_stack(cols)
+    coef, *_ = np.linalg.lstsq(a, xk, rcond=None)
+    return coef, float(np.sqrt(np.mean((a @ coef - xk) ** 2)))
+
+
+def psr(vin_raw, avdd_raw, f=20e3, avdd_amp=0.02):
+    t, x = load(vin_raw)
+    ring = fit_record(t, x, FCLK, start=TSTEP + 0.5e-6)
+    sigma, wd = ring.sigma, ring.omega_d
+    tk, xk = clock_samples(t, x, TSTEP + 0.5e-6)
+    coef, _ = damped_fit(tk, xk, sigma, wd, TSTEP)
+    g_vin = math.hypot(coef[0], coef[1]) * wd / (2 * sigma * VSTEP)
+    t, x = load(avdd_raw)
+    tk, xk = clock_samples(t, x, 1e-6)
+    coef, misfit = damped_fit(tk, xk, sigma, wd, 0.0, forced=2 * math.pi * f)
+    g_avdd = math.hypot(coef[0], coef[1]) / avdd_amp
     print(f"gain_vin_db = {20 * math.log10(g_vin):.4g}")
+    print(f"gain_avdd_db = {20 * math.log10(g_avdd):.4g}")
     print(f"psr_db = {20 * math.log10(g_vin / g_avdd):.4g}")
+    print(f"psr_fit_misfit_uv = {1e6 * misfit:.3g}")
 
 
 def thd(raw, f=20e3):
@@ -100,7 +124,7 @@ def modes(*raws):
     names = ("bp", "lp", "hp", "notch")
     for name, raw in zip(names, raws):
         t, x = load(raw)
-        ring = fit_record(t, x, FCLK)
+        ring = fit_record(t, x, FCLK, start=TSTEP + 0.5e-6)
         before = float(np.mean(at(t, x, np.arange(5, 10) * 1e-6 + 0.45e-6)))
         edge = float(at(t, x, [TSTEP + 1.45e-6])[0])
         print(f"f0_hz_{name} = {ring.f0_hz:.6g}")

@@ -1,25 +1,27 @@
 flagic psrr: supply rejection, band-pass, F = 7, Q code 16
-* Two records of 300 us from the filter's own DC point: a 20 mV, 20 kHz sine on AVDD alone, then
-* a 50 mV, 20 kHz sine on VIN alone. Both build up through the resonance (time constant 2Q/w0 =
-* 64 us); the last period, 250 to 300 us, is within about 2 % of the steady state. post: the
-* 20 kHz amplitude of VOUT in that period over the source's amplitude gives gain_avdd_db and
-* gain_vin_db, and psr_db = gain_vin_db - gain_avdd_db (design review R9: a short steady-state
-* window).
+* Two records from the filter's own DC point: a 100 mV step on VIN at 10 us (110 us), then a
+* 20 mV, 20 kHz sine on AVDD from t = 0 (120 us). post (benches/post.py psr): the step's ringing
+* gives the poles and the band-pass gain at f0, gain_vin_db = 20 log(R wd / (2 sigma vstep)) for a
+* ringing of amplitude R, decay sigma and frequency wd (the step response of K (w0/Q) s /
+* (s^2 + (w0/Q) s + w0^2)); the AVDD record, sampled once a clock, is fitted with the forced
+* 20 kHz response plus the same damped pole pair (the ripple's own start-up transient) and a
+* constant, and the forced amplitude over 20 mV is gain_avdd_db; psr_db is their difference.
+* A fit of the steady state in place of a 300 us wait for it (design review R9); on synthetic
+* records a 10 % error in the poles moves gain_avdd_db by 0.25 dB.
 .include cells/flagic.spice
 .include benches/fixture.inc
 .include benches/filter.inc
 .save v(vout)
-.tran 20n 300u 0 50n
 .control
+alterparam vstep = 0.1
+reset
+tran 20n 110u 0 50n
+write psrr_vin.raw v(vout)
+destroy all
+alterparam vstep = 0
 alterparam psr_amp = 0.02
 reset
-run
+tran 20n 120u 0 50n
 write psrr_avdd.raw v(vout)
-destroy all
-alterparam psr_amp = 0
-alterparam vin_amp = 0.05
-reset
-run
-write psrr_vin.raw v(vout)
 .endc
 .end

@@ -43,3 +43,37 @@ current rises with temperature, 3.7 uA at -40 C to 6.5 uA at 85 C); the supply r
 - Known limit: the start-up acts from the power-up state only. A bias core stopped while AVDD
   stays up is not restarted; an always-on restart element tried (four 0.3u/10u PMOS in series)
   drew 0.76 uA, 15 % of the bias, against the start-up branch budget of 1 %.
+
+## FBR, capacitor arrays and clock generator (first cut)
+
+Block figures (benches fbr and clkgen, schematic): the FBR's effective conductance over the ideal
+4 fclk (F + 1) C_Ru, with C_Ru two typical units (99.29 fF), is 1.0125 at tt for every code F = 0
+to 7 within +/- 0.01 % (design review R4: equal steps), the half FBR the same; 1.109 at slow,
+1.111 at slow_hot, 0.915 at fast, which follow the corner's unit capacitance (cap_wcs, cap_bcs):
+against its own corner's unit the excess is +1.25 % (tt), +1.03 % (slow), +1.13 % (slow_hot),
++1.49 % (fast). Each full FBR adds 10.9 fF of switch terminals to A and B with its groups open,
+45.6 fF (A) and 39.2 fF (B) with a phase held at F = 7. Switches settle to 0.1 % in 9.4 ns (tt)
+to 17.2 ns (slow_hot). Clock generator with five FBRs and 100 fF a line: non-overlap 17.6 ns
+(tt), 16.2 ns (fast), 18.3 ns (slow), 28.9 ns (slow_hot); edges <= 1.6 ns; P to PB skew
+<= 0.15 ns; 9.9 uA at tt.
+
+- Non-overlap too short (10.5 ns at fast). Cause: delay stages of L 2/1 um. Fix: L 3/1.5 um,
+  16.1 ns at fast.
+- The FBR bench's DC point failed now and then at F < 7 ("Transient op failed"). Cause: an off
+  bit group's plates are reached only through off switches. Fix: the transients start from
+  initial conditions (uic, .ic on the plates at VCM); AC runs use nodesets and rshunt = 1e12.
+- The current integral read 2.2 % low. Cause: `meas integ` of a spiky current. Fix: a bench-only
+  charge meter (a current source into 1 pF), which agrees within 2e-5 with a 1 ns, reltol 1e-6
+  check run.
+- Plate conductance +1.44 % over the ideal. Cause: single-finger switch geometry (each plate
+  carried the diffusion of two separate switches). Fix: the two switches that meet at a plate
+  share its diffusion: +1.25 %.
+
+## Sizing C (design review R5)
+
+The first cut had C = 509u (254.6 C_Ru, the ideal formula) and Cx0 = 96u. The whole filter at tt
+(`typical`, schematic, gear, reltol 1e-4, 200 us record) gave f0 = 20465 Hz and Q = 3.964 at
+Q code 16: 2.3 % high, of which the FBR's measured conductance gives 1.25 % (`fbr` bench) and
+the node capacitances at n3, n4, n5 and the op-amps the remaining 1.06 %. C is resized by
+both factors, 509u x 1.0125 x 1.0106 = 520.8u, so C = 521u (the quantisation is 0.04 %), and
+Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
