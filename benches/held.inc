@@ -16,7 +16,8 @@ RH4 n3 e4 {runit/(fcode + 1)}
 RH3 n5 e3 {2*runit/(fcode + 1)}
 RH5 n5 e5 {2*runit/(fcode + 1)}
 * The DC point's start: every GIC node at VCM; a 1 TOhm shunt on every node gives the plates of
-* the bit groups that are off (held open) a DC path (it moves n3, n4, n5 by under 1 mV).
+* the bit groups that are off (held open) a DC path (it moves n3, n4, n5 by under 1 uV).
 .nodeset v(v1)={vcm} v(vout)={vcm} v(n3)={vcm} v(n4)={vcm} v(n5)={vcm} v(e3)={vcm} v(e4)={vcm}
 + v(e5)={vcm} v(o1)={vcm} v(o2)={vcm}
 .options rshunt=1e12
+.include benches/held_nodeset.inc

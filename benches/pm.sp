@@ -4,15 +4,16 @@ flagic pm: each op-amp's loop phase margin in the GIC, clock held in either phas
 * are the worst case; the specification's largest array is among them). For each case and loop:
 * Tv = -v(driver)/v(load) with the voltage probe, Ti = i_driver/i_load with the current probe,
 * T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, Tian's form). The bench-only
-* resistors are 1 GOhm a unit u (runit = 0.5 GOhm for C_Ru = 2u): far above the held FBRs'
-* impedance at the loops' crossover. Prints pm_min_deg (the worst of 64 loops), ugf_min_hz, and
+* resistors are 10 MOhm a unit u (runit = 5 MOhm for C_Ru = 2u), 15 times the held FBRs'
+* impedance at the loops' crossover (5 MHz); the plan's 1 GOhm a unit let the switches' nA of
+* leakage move V1 by 112 mV (docs/design-notes.md). Prints pm_min_deg (the worst of 64 loops),
+* ugf_min_hz, and
 * dc_max_mv, the largest |V1 - VCM| or |V2 - VCM| of the DC points (design review R2: beyond
 * 50 mV the probe would measure a shifted stage).
-.param runit=0.5g
+.param runit=5meg
 .include cells/flagic.spice
 .include benches/fixture.inc
 .include benches/held.inc
-.save v(o1) v(v1) v(o2) v(vout) v(vcm) i(vt1) i(vt2)
 .control
 let pm_min = 360
 let ugf_min = 1e12
@@ -28,6 +29,9 @@ foreach md 0 1 2 3
         alterparam clkhold = $ck
         reset
         op
+        if $md = 0 and $fc = 7 and $qc = 31 and $ck = 0
+          print all > held_op.txt
+        end
         let d1 = 1000*abs(v(v1) - v(vcm))
         let d2 = 1000*abs(v(vout) - v(vcm))
         if d1 gt dc_max
