@@ -5,7 +5,7 @@
 * (a sine on VIN), vin_ac (AC on VIN), psr_ac psr_amp (AC and a 20 kHz sine on AVDD), fclk, and
 * clkhold: the clock's first level is dvdd*clkhold, so 0 gives a clock that starts low and rises at
 * t = 0 (and a clock held low in .op and .ac), 1 a clock held high in .op and .ac.
-.param mode=0 fcode=7 qcode=16 vstep=0 tstep=10u vin_amp=0 vin_f=20k vin_ac=0
+.param mode=0 fcode=7 qcode=16 vstep=0 tstep=5u vin_amp=0 vin_f=20k vin_ac=0
 .param psr_ac=0 psr_amp=0 fclk=1e6 clkhold=0
 * Every signal and the clock come through a real source impedance with real edges; supplies from
 * {vdd} and {dvdd}; VCM is {vdd/2} through its source impedance; VOUT carries the ADC's 5 pF.

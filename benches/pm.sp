@@ -9,7 +9,8 @@ flagic pm: each op-amp's loop phase margin in the GIC, clock held in either phas
 * leakage move V1 by 112 mV (docs/design-notes.md). Prints pm_min_deg (the worst of 64 loops),
 * ugf_min_hz, and
 * dc_max_mv, the largest |V1 - VCM| or |V2 - VCM| of the DC points (design review R2: beyond
-* 50 mV the probe would measure a shifted stage).
+* 50 mV the probe would measure a shifted stage). A loop whose crossover is not found counts as a
+* margin of 0 (a failed measure keeps its old value in ngspice, so each is reset first).
 .param runit=5meg
 .include cells/flagic.spice
 .include benches/fixture.inc
@@ -19,6 +20,7 @@ let pm_min = 360
 let ugf_min = 1e12
 let dc_max = 0
 let cases = 0
+let unmeasured = 0
 foreach md 0 1 2 3
   foreach fc 0 7
     foreach qc 0 31
@@ -29,9 +31,6 @@ foreach md 0 1 2 3
         alterparam clkhold = $ck
         reset
         op
-        if $md = 0 and $fc = 7 and $qc = 31 and $ck = 0
-          print all > held_op.txt
-        end
         let d1 = 1000*abs(v(v1) - v(vcm))
         let d2 = 1000*abs(v(vout) - v(vcm))
         if d1 gt dc_max
@@ -43,23 +42,23 @@ foreach md 0 1 2 3
         foreach lp 1 2
           if $lp = 1
             alter vt1 acmag = 1
-            ac dec 10 1k 1g
+            ac dec 10 100k 100meg
             let tv = -v(o1)/v(v1)
             set vplot = $curplot
             alter vt1 acmag = 0
             alter it1 acmag = 1
-            ac dec 10 1k 1g
+            ac dec 10 100k 100meg
             let ti = -i(vt1)/(1 + i(vt1))
             let tv = {$vplot}.tv
             alter it1 acmag = 0
           else
             alter vt2 acmag = 1
-            ac dec 10 1k 1g
+            ac dec 10 100k 100meg
             let tv = -v(o2)/v(vout)
             set vplot = $curplot
             alter vt2 acmag = 0
             alter it2 acmag = 1
-            ac dec 10 1k 1g
+            ac dec 10 100k 100meg
             let ti = -i(vt2)/(1 + i(vt2))
             let tv = {$vplot}.tv
             alter it2 acmag = 0
@@ -67,10 +66,16 @@ foreach md 0 1 2 3
           let tl = (tv*ti - 1)/(tv + ti + 2)
           let tdb = db(tl)
           let tph = 180/pi*cph(tl)
-          meas ac ugf when tdb=0 fall=1
-          meas ac phu find tph at=ugf
+          let ugf = 0
+          let phu = 0
+          meas ac ugf when tdb=0 fall=1 > /dev/null
+          meas ac phu find tph at=ugf > /dev/null
           let pmx = 180 + phu
-          echo "case mode=$md F=$fc Q=$qc clk=$ck loop=A$lp: ugf = $&ugf pm = $&pmx"
+          if ugf = 0
+            let pmx = 0
+            let unmeasured = unmeasured + 1
+          end
+          echo "case mode $md F $fc Q $qc clk $ck loop A$lp: ugf $&ugf Hz, pm $&pmx deg"
           if pmx lt pm_min
             let pm_min = pmx
           end
@@ -88,5 +93,6 @@ echo "pm_min_deg = $&pm_min"
 echo "ugf_min_hz = $&ugf_min"
 echo "dc_max_mv = $&dc_max"
 echo "pm_loops = $&cases"
+echo "pm_unmeasured = $&unmeasured"
 .endc
 .end

@@ -26,7 +26,7 @@ from flagic.rawfile import read_vector
 from flagic.ring import fit_record
 
 FCLK = 1e6
-TSTEP = 10e-6           # the benches' input step
+TSTEP = 5e-6            # the benches' input step
 VSTEP = 0.1
 KERNEL = np.array([-1, 4, -6, 4, -1]) / 16.0
 
@@ -55,7 +55,7 @@ def pattern_mv(t, x, t1, t2, per_clock):
 
 def print_patterns(t, x, suffix=""):
     """Early (after the start, before the step) and late (the record's last 20 us) windows."""
-    early = (2e-6, TSTEP - 0.5e-6)
+    early = (1.5e-6, TSTEP - 0.2e-6)
     late = (t[-1] - 20e-6, t[-1] - 1e-6)
     hc_early = pattern_mv(t, x, *early, per_clock=2)
     hc_late = pattern_mv(t, x, *late, per_clock=2)
@@ -65,6 +65,7 @@ def print_patterns(t, x, suffix=""):
     print(f"alt_hc_early_mv{suffix} = {hc_early:.4g}")
     print(f"alt_c2_mv{suffix} = {c2_late:.4g}")
     print(f"alt_c2_early_mv{suffix} = {c2_early:.4g}")
+    print(f"alt_hc_growth{suffix} = {hc_late / max(hc_early, 1e-6):.4g}")
 
 
 def tone(t, x, f, t1, t2):
@@ -111,10 +112,13 @@ def psr(vin_raw, avdd_raw, f=20e3, avdd_amp=0.02):
     print(f"psr_fit_misfit_uv = {1e6 * misfit:.3g}")
 
 
-def thd(raw, f=20e3):
+def thd(raw, f=20e3, q=4.0):
     t, x = load(raw)
-    t1, t2 = 200e-6, 300e-6
-    a1 = tone(t, x, f, t1, t2)
+    w = 2 * math.pi * f
+    tk, xk = clock_samples(t, x, 1e-6)
+    coef, _ = damped_fit(tk, xk, w / (2 * q), w * math.sqrt(1 - 1 / (4 * q * q)), 0.0, forced=w)
+    a1 = math.hypot(coef[0], coef[1])
+    t1, t2 = t[-1] - 100e-6, t[-1]
     harmonics = [tone(t, x, k * f, t1, t2) for k in range(2, 6)]
     print(f"fundamental_mv = {1e3 * a1:.4g}")
     print(f"thd_dbc = {20 * math.log10(math.sqrt(sum(a * a for a in harmonics)) / a1):.4g}")
@@ -125,7 +129,7 @@ def modes(*raws):
     for name, raw in zip(names, raws):
         t, x = load(raw)
         ring = fit_record(t, x, FCLK, start=TSTEP + 0.5e-6)
-        before = float(np.mean(at(t, x, np.arange(5, 10) * 1e-6 + 0.45e-6)))
+        before = float(np.mean(at(t, x, np.arange(2, 5) * 1e-6 + 0.45e-6)))
         edge = float(at(t, x, [TSTEP + 1.45e-6])[0])
         print(f"f0_hz_{name} = {ring.f0_hz:.6g}")
         print(f"q_{name} = {ring.q:.5g}")

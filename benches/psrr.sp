@@ -1,6 +1,6 @@
 flagic psrr: supply rejection, band-pass, F = 7, Q code 16
-* Two records from the filter's own DC point: a 100 mV step on VIN at 10 us (110 us), then a
-* 20 mV, 20 kHz sine on AVDD from t = 0 (120 us). post (benches/post.py psr): the step's ringing
+* Two records from the filter's own DC point: a 100 mV step on VIN at 5 us (85 us), then a
+* 20 mV, 20 kHz sine on AVDD from t = 0 (100 us). post (benches/post.py psr): the step's ringing
 * gives the poles and the band-pass gain at f0, gain_vin_db = 20 log(R wd / (2 sigma vstep)) for a
 * ringing of amplitude R, decay sigma and frequency wd (the step response of K (w0/Q) s /
 * (s^2 + (w0/Q) s + w0^2)); the AVDD record, sampled once a clock, is fitted with the forced
@@ -15,13 +15,13 @@ flagic psrr: supply rejection, band-pass, F = 7, Q code 16
 .control
 alterparam vstep = 0.1
 reset
-tran 20n 110u 0 50n
+tran 20n 85u 0 50n
 write psrr_vin.raw v(vout)
 destroy all
 alterparam vstep = 0
 alterparam psr_amp = 0.02
 reset
-tran 20n 120u 0 50n
+tran 20n 100u 0 50n
 write psrr_avdd.raw v(vout)
 .endc
 .end

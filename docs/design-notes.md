@@ -77,3 +77,32 @@ Q code 16: 2.3 % high, of which the FBR's measured conductance gives 1.25 % (`fb
 the node capacitances at n3, n4, n5 and the op-amps the remaining 1.06 %. C is resized by
 both factors, 509u x 1.0125 x 1.0106 = 520.8u, so C = 521u (the quantisation is 0.04 %), and
 Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
+
+## Simulating the whole filter
+
+- The whole filter's transient stopped with "timestep too small ... trouble with node avdd" at
+  switch edges (19 and 38 ns after a clock edge, where the clock generator's phase lines fall
+  and rise) in most runs with loose tolerances: trapezoidal or gear integration at reltol 1e-3
+  or 3e-4, with or without trtol = 20, gmin = 1e-10, rshunt, cshunt, KLU, a 100 nF bypass on
+  AVDD, an ideal AVDD. The node named is only the first in the matrix: with AVDD ideal the same
+  stop named VCM. Bisection showed no single block: with ideal op-amps the run went through,
+  but not with ideal bias, symmetric junctions or m in place of ng; passing and failing moved
+  with any change of the trajectory. Each SG13G2 MOS carries seven internal PSP nodes (gate,
+  source, drain, the bulk network, noise): 3,300 of the run's nodes. Cause not found.
+  Fix in use: gear at reltol 1e-4 (the setting tools.md names), which ran 200 us at tt and 40 us
+  at fast without a stop; it costs 7 to 8 s of CPU a simulated us (about 480 timepoints a us),
+  so the records are kept short: 85 us for a ringing record (80 us after the step, within
+  0.03 % in f0 and Q of a 100 us window), 60 us for each mode, 25 us for idd. At reltol 1e-3
+  (trapezoidal) the same 100 us gave f0 0.19 % above the reltol 1e-4 run.
+- The pm bench's DC point put V1 112 mV below VCM, past design review R2's 50 mV, and every .op
+  fell back to a transient op (30 s each, five a case). Cause: the bench resistors of the plan,
+  1 GOhm a unit (62.5 MOhm across FBR1 at F = 7), against the switches' leakage of about 1.6 nA
+  into n4. Fix: 10 MOhm a unit (0.6 MOhm at F = 7, still 15 times the held FBR's impedance at the
+  loops' crossover): V1 - VCM = -0.36 mV, and the .op converges directly (8 s).
+- The first psrr plan (300 us records, the last period compared) and thd (300 us) were too long
+  for CI at 8 s a us. The filter rings at f0 = 20 kHz, the frequency of both tests, so the steady
+  state takes five time constants to reach. Fix: fit the once-a-clock samples with the forced
+  20 kHz response plus a damped pole pair and a constant. Trying to take the VIN gain from a
+  step in the same record failed: the step's ringing is 40 dB above the ripple, and a 0.1 % error
+  in the fitted poles moved the ripple's amplitude by 4 dB; so the VIN step (its ringing gives
+  the poles and the band-pass gain at f0) and the AVDD sine are two records.
