@@ -14,7 +14,7 @@ foreach md 0 1 2 3
   alterparam mode = $md
   reset
   run
-  write modes_$md.raw v(vout)
+  write modes_{$md}.raw v(vout)
   destroy all
 end
 .endc

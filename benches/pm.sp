@@ -33,6 +33,7 @@ foreach md 0 1 2 3
         op
         let d1 = 1000*abs(v(v1) - v(vcm))
         let d2 = 1000*abs(v(vout) - v(vcm))
+        echo "dc point mode $md F $fc Q $qc clk $ck: V1 $&d1 mV, V2 $&d2 mV off VCM"
         if d1 gt dc_max
           let dc_max = d1
         end
