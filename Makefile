@@ -2,7 +2,7 @@
 #
 #   make typical           the whole filter at typical, band-pass, 20 kHz, Q = 4: prints f0 and Q
 #   make trim CORNER=slow  production trim at a corner's process, 3.3 V, 27 C, then the verify run
-#   make thd | noise | pm | psrr | idd | modes | startup | codes
+#   make thd | noise | pm | psrr | idd | modes | startup
 #                          one bench of signoff/flagic.toml at CORNER (default tt)
 #   make test              the tool's tests (pytest), then `signoff run` on every configuration
 #
@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = signoff sim signoff/flagic.toml
 
-.PHONY: setup typical trim thd noise pm psrr idd modes startup codes pytest signoff test clean
+.PHONY: setup typical trim thd noise pm psrr idd modes startup pytest signoff test clean
 
 # The Python tool `flagic` (numpy and scipy) and pytest, from PyPI.
 build/.setup: pyproject.toml $(wildcard flagic/*.py)
@@ -25,15 +25,15 @@ build/.setup: pyproject.toml $(wildcard flagic/*.py)
 setup: build/.setup
 
 typical: build/.setup
-	$(SIM) typical --corner tt | tee build/typical.log
+	$(SIM) typical --corner tt --samples 0 | tee build/typical.log
 	@grep -Eo 'f0_hz=[^,]+' build/typical.log | sed 's/=/ = /'
 	@grep -Eo '(^|[ ,])q=[^,]+' build/typical.log | sed 's/^[ ,]*//; s/=/ = /'
 
 trim: build/.setup
-	$(SIM) trim --corner $(CORNER)
+	$(SIM) trim --corner $(CORNER) --samples 0
 
-thd noise pm psrr idd modes startup codes: build/.setup
-	$(SIM) $@ --corner $(CORNER)
+thd noise pm psrr idd modes startup: build/.setup
+	$(SIM) $@ --corner $(CORNER) --samples 0
 
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -54,17 +54,17 @@ def pattern_mv(t, x, t1, t2, per_clock):
 
 
 def print_patterns(t, x, suffix=""):
-    """Early (after the start, before the step) and late (the record's last 20 us) windows."""
+    """The half-clock pattern early (after the start, before the step: six or seven half-clock
+    samples) and late (the record's last 20 us); the fclk/2 pattern late only, since the few
+    once-a-clock samples before the step are too few for the kernel."""
     early = (1.5e-6, TSTEP - 0.2e-6)
     late = (t[-1] - 20e-6, t[-1] - 1e-6)
     hc_early = pattern_mv(t, x, *early, per_clock=2)
     hc_late = pattern_mv(t, x, *late, per_clock=2)
-    c2_early = pattern_mv(t, x, *early, per_clock=1)
     c2_late = pattern_mv(t, x, *late, per_clock=1)
     print(f"alt_hc_mv{suffix} = {hc_late:.4g}")
     print(f"alt_hc_early_mv{suffix} = {hc_early:.4g}")
     print(f"alt_c2_mv{suffix} = {c2_late:.4g}")
-    print(f"alt_c2_early_mv{suffix} = {c2_early:.4g}")
     print(f"alt_hc_growth{suffix} = {hc_late / max(hc_early, 1e-6):.4g}")
 
 

@@ -106,3 +106,19 @@ Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
   step in the same record failed: the step's ringing is 40 dB above the ripple, and a 0.1 % error
   in the fitted poles moved the ripple's amplitude by 4 dB; so the VIN step (its ringing gives
   the poles and the band-pass gain at f0) and the AVDD sine are two records.
+
+## Supply rejection, first attempt (row psr, missed)
+
+- `psrr` at tt (schematic, run w_psrr, `signoff sim ... psrr --corner tt`): gain_vin_db = 6.08,
+  gain_avdd_db = -22.9, psr_db = 29.0 against the row's 40 dB. The op-amps are not the path:
+  their block PSRR is 86 dB at 20 kHz, and with the bias made ideal the AVDD response was the
+  same. Moving the level shifters and the clock generator to a clean supply, while the switches'
+  n-wells and the op-amps stay on the rippled AVDD, made it about 15 dB worse (60 us scratch
+  runs, not a bench): so the path is the FBR transmission gates. An NMOS switch's channel
+  charge follows its gate high level (AVDD), a PMOS switch's follows its n-well (AVDD) through
+  the body effect, with the opposite sign and about a quarter of the weight; with equal NMOS and
+  PMOS (0.3/0.45 um, chosen so that the overlap charges cancel) the two only partly cancel, and
+  what is left is a charge at n3, n4, n5 every half clock in step with the ripple. Not yet fixed;
+  candidates for the next attempt: PMOS switch area sized so that the two supply terms cancel
+  (against the overlap balance), the switch n-wells on a filtered well bias, or the phase
+  lines' high level from a filtered rail. Recorded as attempt 1 in signoff/pending.
