@@ -17,7 +17,10 @@ on once-a-clock samples, where it reads as DC.
 What was done: benches/post.py samples VOUT at the end of every half clock and filters the
 sequence with (-1 4 -6 4 -1)/16, which passes the pattern with gain 1 and a 20 kHz signal with a
 gain of about 2e-6 (alt_hc_mv); the fclk/2 pattern is still printed (alt_c2_mv). The project's
-rows hold alt_hc_mv to 0.5 mV in typical (tt) and in each mode at every corner (modes). No
-capacitor was added at n3: its stray capacitance (the op-amp A2's input, about 0.25 pF, the
-switches of FBR2 and FBR4 and the wire) already holds the pattern well under the limit, as the
-measured figures in docs/review.md show.
+rows hold alt_hc_mv to 0.5 mV in typical (tt) and in each mode at every corner (modes).
+
+Measured (schematic, the first whole run of .ci/run): 0.096 mV at tt in band-pass (0.31 mV in
+one mismatch sample), 0.068 mV in notch, but 0.96 mV in low-pass and 1.05 mV in high-pass, over
+the limit. So the case is fixed in the benches and still open in the circuit for low-pass and
+high-pass: the rows stand in signoff/pending. The next attempt is the review's suggestion, a
+small fixed capacitor from n3 to VCM with its effect on Q taken into Cx0.

@@ -122,3 +122,23 @@ Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
   candidates for the next attempt: PMOS switch area sized so that the two supply terms cancel
   (against the overlap balance), the switch n-wells on a filtered well bias, or the phase
   lines' high level from a filtered rail. Recorded as attempt 1 in signoff/pending.
+
+## Findings of the first whole run (schematic, .ci/run)
+
+- The half-clock pattern at VOUT (second review, case 1) is 0.10 mV in band-pass and 0.07 mV in
+  notch at tt, but 0.96 mV in low-pass and 1.05 mV in high-pass, over the project's 0.5 mV rows;
+  a mismatch sample raised band-pass to 0.31 mV. Cause, as the case predicts: the phases' injected
+  charge differs and only n3's stray capacitance damps the pattern; low-pass and high-pass put
+  VIN on FBR3 (and FBR4), whose far-end charge differs between phases. Not fixed yet: the next
+  attempt is a fixed capacitor from n3 to VCM, its Q effect in Cx0.
+- At slow_hot every band-pass step record (trim's verify, psrr's VIN record, modes' band-pass)
+  stops at the same instant, 25.5585 us, with 'timestep too small': deterministic, so a place to
+  start looking for the cause (see "Simulating the whole filter").
+- pm: one loop at fast had no crossover in 100 kHz to 100 MHz (mode 2, F 0, Q 31, clock high),
+  counted as 0 deg; the cases whose .op fell back to a transient op have DC points up to 244 mV
+  off VCM. Both come from the held-clock .op, which fails its gmin and source stepping in a few
+  cases: the next attempt is nodesets on every node of a converged case.
+- thd: -34.2 dBc at 500 mVpp (a 1.0 Vpp output) against the stretch row's -50 dBc; not studied
+  yet.
+- pm at fast ran past its 40-minute limit in this run (each .op that falls back costs 30 s):
+  minutes raised to 90.
