@@ -36,20 +36,23 @@ w0 = G/C with G = 4 fclk C_R and C_R = (F + 1) C_Ru; 1/Q = Cx/C with Cx = 98u + 
 ## Results
 
 Every figure is from the schematic (no block is drawn yet; estimated wire loads and bottom
-plates), from the first whole run of `.ci/run` (`signoff run signoff/flagic.toml`, fixed seeds),
-unless the line says otherwise. Nothing here comes from an extracted layout or from the model,
+plates), from the first whole run of `.ci/run` (`signoff run signoff/flagic.toml`, fixed seeds,
+72 minutes on 8 cores), unless the line says otherwise. In that run the half-clock pattern's
+post-processing stopped on too short a window, which voided typical_f0, f0_mismatch and the
+alternation rows; the f0 and Q figures of those records come from `flagic ring` on the same run's
+raw files, and the patterns from the mended benches/post.py on them. Nothing here comes from an extracted layout or from the model,
 which are not built yet. signoff/pending lists every row not met, with its reason.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| typical_f0 | f0, band-pass, F = 7, Q code 16, tt | 19.4 to 20.6 kHz | **19950 Hz** (met) | bench typical, tt |
+| typical_f0 | f0, band-pass, F = 7, Q code 16, tt | 19.4 to 20.6 kHz | **19950 Hz**, Q = 3.994 (within the row; voided in that run by the post, see above) | bench typical, tt |
 | f0_mismatch | f0 over 5 mismatch samples | 19.4 to 20.6 kHz | 19939 to 19982 Hz | typical, tt, samples 1 to 5 |
 | f0 | trimmed f0 | 19.4 to 20.6 kHz | 19950 (tt), 19880 (slow), 20016 (fast) Hz; slow_hot not measured | trim |
 | q_trimmed | Q after trim (code found at 3.3 V, 27 C) | 3.8 to 4.2 | 3.994 (tt), 3.993 (slow), 3.998 (fast), code 16; slow_hot not measured | trim |
 | q_untrimmed | Q at code 16 (stretch, printed) | - | 3.994 (tt), 3.994 (slow), 3.996 (fast) | trim |
-| phase_margin | worst loop margin, 64 loops | >= 55 deg | 61.4 (tt), 65.0 (slow), 62.6 (slow_hot); fast: one loop unmeasured | pm |
+| phase_margin | worst loop margin, 64 loops | >= 55 deg | 61.4 (tt), 65.0 (slow), 62.6 (slow_hot); fast: 58.0 over the 43 loops run, one loop without a crossover, then the 40-minute limit | pm |
 | bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner (within 10 % before the ramp ends) | startup |
-| psr | gain at f0 over gain from AVDD | >= 40 dB | **29.0 dB (tt), 30.2 dB (slow): missed**, attempt 1 | psrr |
+| psr | gain at f0 over gain from AVDD | >= 40 dB | **29.0 dB (tt), 30.2 dB (slow), 27.8 dB (fast): missed**, attempt 1; slow_hot not measured | psrr |
 | supply_current | mean AVDD current, tt | <= 300 uA | 173.7 uA | idd, tt |
 | noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise | < 200 uVrms | 103.6 uVrms (estimate) | noise, tt |
 | thd (stretch) | 500 mVpp, band-pass, 20 kHz | < -50 dBc | -34.2 dBc (not met; fundamental 505 mV) | thd, tt |
