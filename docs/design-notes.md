@@ -142,3 +142,9 @@ Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
   yet.
 - pm at fast ran past its 40-minute limit in this run (each .op that falls back costs 30 s):
   minutes raised to 90.
+- The first whole run of .ci/run ended SIGNOFF FAIL: benches/post.py's early window for the
+  fclk/2 pattern (1.5 to 4.8 us, before the step at 5 us) held three once-a-clock samples, fewer
+  than its five-tap kernel, so the posts of typical and modes exited 1 and voided typical_f0,
+  f0_mismatch and the alternation rows. Cause: the step moved from 10 us to 5 us to shorten the
+  records. Fix: the fclk/2 pattern is taken in the late window only; the posts were rerun on that
+  run's raw files (figures in README and docs/review.md).
