@@ -19,8 +19,8 @@ sequence with (-1 4 -6 4 -1)/16, which passes the pattern with gain 1 and a 20 k
 gain of about 2e-6 (alt_hc_mv); the fclk/2 pattern is still printed (alt_c2_mv). The project's
 rows hold alt_hc_mv to 0.5 mV in typical (tt) and in each mode at every corner (modes).
 
-Measured (schematic, the first whole run of .ci/run): 0.096 mV at tt in band-pass (0.31 mV in
-one mismatch sample), 0.068 mV in notch, but 0.96 mV in low-pass and 1.05 mV in high-pass, over
+Measured (schematic, the first whole run of .ci/run): 0.096 mV at tt in band-pass (0.14 to
+0.66 mV over five mismatch samples), 0.068 mV in notch, but 0.96 mV in low-pass and 1.05 mV in high-pass, over
 the limit. So the case is fixed in the benches and still open in the circuit for low-pass and
 high-pass: the rows stand in signoff/pending. The next attempt is the review's suggestion, a
 small fixed capacitor from n3 to VCM with its effect on Q taken into Cx0.

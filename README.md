@@ -40,7 +40,8 @@ plates), from the first whole run of `.ci/run` (`signoff run signoff/flagic.toml
 72 minutes on 8 cores), unless the line says otherwise. In that run the half-clock pattern's
 post-processing stopped on too short a window, which voided typical_f0, f0_mismatch and the
 alternation rows; the f0 and Q figures of those records come from `flagic ring` on the same run's
-raw files, and the patterns from the mended benches/post.py on them. Nothing here comes from an extracted layout or from the model,
+raw files, and the patterns from the mended benches/post.py on them; a second clean run, with the
+mended post, repeated those records digit for digit. Nothing here comes from an extracted layout or from the model,
 which are not built yet. signoff/pending lists every row not met, with its reason.
 
 | row | figure | limit | result | run |
@@ -59,7 +60,7 @@ which are not built yet. signoff/pending lists every row not met, with its reaso
 | model_f0, logic_*, flow_* | | | not built yet | - |
 
 Project rows (design reviews): the half-clock pattern at VOUT (second review, case 1) is
-0.096 mV at tt (limit 0.5 mV; 0.31 mV in mismatch sample 1) in `typical`; in `modes` 0.20 mV (band-pass) and 0.068 mV (notch), but 0.96 mV (low-pass) and 1.05 mV (high-pass), over the limit (pending); every mode has the shape of the mode table (gains at DC and at the step's edge); the pm
+0.096 mV at tt in `typical` (limit 0.5 mV on the nominal run; 0.14 to 0.66 mV over the five mismatch samples, which the row does not hold); in `modes` 0.20 mV (band-pass) and 0.068 mV (notch), but 0.96 mV (low-pass) and 1.05 mV (high-pass), over the limit (pending); every mode has the shape of the mode table (gains at DC and at the step's edge); the pm
 bench's DC points are within 0.5 mV of VCM but for the cases whose .op fell back to a transient
 op (up to 244 mV: row pm_dc_point missed, pending).
 

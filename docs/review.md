@@ -23,4 +23,4 @@ later issue.
 
 | case | finding | test or run | result |
 |---|---|---|---|
-| 1 | the undamped half-clock pattern stays at n3 (FBR2 and FBR4 pass no charge for a voltage that reverses every half clock) and shows at fclk, which a once-a-clock look reads as DC | benches/post.py samples VOUT at the end of every half clock and filters it with (-1 4 -6 4 -1)/16, which passes that pattern with gain 1 (alt_hc_mv, early and late), beside the fclk/2 pattern (alt_c2_mv); project rows on alt_hc_mv in `typical` and `modes` | held: 0.096 mV at tt in typical (row alternation_typical, max 0.5 mV), 0.31 mV in mismatch sample 1; in modes 0.20 mV (band-pass), 0.068 mV (notch), but 0.96 mV (low-pass) and 1.05 mV (high-pass) at tt, over the 0.5 mV rows: still open in low-pass and high-pass (pending alternation_lp, alternation_hp). n3's stray capacitance alone holds it in band-pass and notch; the suggested capacitor at n3 is the next attempt |
+| 1 | the undamped half-clock pattern stays at n3 (FBR2 and FBR4 pass no charge for a voltage that reverses every half clock) and shows at fclk, which a once-a-clock look reads as DC | benches/post.py samples VOUT at the end of every half clock and filters it with (-1 4 -6 4 -1)/16, which passes that pattern with gain 1 (alt_hc_mv, early and late), beside the fclk/2 pattern (alt_c2_mv); project rows on alt_hc_mv in `typical` and `modes` | held: 0.096 mV at tt in typical (row alternation_typical, max 0.5 mV), 0.14 to 0.66 mV over the five mismatch samples (the row holds the nominal run); in modes 0.20 mV (band-pass), 0.068 mV (notch), but 0.96 mV (low-pass) and 1.05 mV (high-pass) at tt, over the 0.5 mV rows: still open in low-pass and high-pass (pending alternation_lp, alternation_hp). n3's stray capacitance alone holds it in band-pass and notch; the suggested capacitor at n3 is the next attempt |
