@@ -127,7 +127,7 @@ Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
 
 - The half-clock pattern at VOUT (second review, case 1) is 0.10 mV in band-pass and 0.07 mV in
   notch at tt, but 0.96 mV in low-pass and 1.05 mV in high-pass, over the project's 0.5 mV rows;
-  a mismatch sample raised band-pass to 0.31 mV. Cause, as the case predicts: the phases' injected
+  the five mismatch samples put band-pass at 0.14 to 0.66 mV. Cause, as the case predicts: the phases' injected
   charge differs and only n3's stray capacitance damps the pattern; low-pass and high-pass put
   VIN on FBR3 (and FBR4), whose far-end charge differs between phases. Not fixed yet: the next
   attempt is a fixed capacitor from n3 to VCM, its Q effect in Cx0.
