@@ -24,6 +24,7 @@ HEADER = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 CODES = (16, 6)          # the nominal code (untrimmed Q is a record) and one well below it
 TARGET_Q = 4.0
+FIT = ("--fs", "1e6", "--start", "5.5e-6")   # the clock, and just after the step at 5 us
 
 
 def at_trim_conditions(header):
@@ -74,11 +75,11 @@ def main():
     trim_header = at_trim_conditions(HEADER)
     with ThreadPoolExecutor(max_workers=2) as pool:
         raws = list(pool.map(lambda code: record(f"trim_q{code}", trim_header, code), CODES))
-    untrimmed = figures(["flagic", "ring", raws[0], "--fs", "1e6", "--start", "5.5e-6"])
+    untrimmed = figures(["flagic", "ring", raws[0], *FIT])
     solved = figures(["flagic", "trim", *raws, "--codes", *map(str, CODES),
-                      "--target", str(TARGET_Q), "--fs", "1e6", "--start", "5.5e-6"])
+                      "--target", str(TARGET_Q), *FIT])
     code = int(solved["q_code"])
-    verify = figures(["flagic", "ring", record("verify", HEADER, code), "--fs", "1e6", "--start", "5.5e-6"])
+    verify = figures(["flagic", "ring", record("verify", HEADER, code), *FIT])
     print(f"f0_hz = {verify['f0_hz']}")
     print(f"q = {verify['q']}")
     print(f"q_code = {code}")
