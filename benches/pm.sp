@@ -6,7 +6,7 @@ flagic pm: each op-amp's loop phase margin in the GIC, clock held in either phas
 * T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, Tian's form). The bench-only
 * resistors are 10 MOhm a unit u (runit = 5 MOhm for C_Ru = 2u), 15 times the held FBRs'
 * impedance at the loops' crossover (5 MHz); the plan's 1 GOhm a unit let the switches' nA of
-* leakage move V1 by 112 mV (docs/design-notes.md). Prints pm_min_deg (the worst of 64 loops),
+* leakage move V1 by 112 mV (doc/design-notes.md). Prints pm_min_deg (the worst of 64 loops),
 * ugf_min_hz, and
 * dc_max_mv, the largest |V1 - VCM| or |V2 - VCM| of the DC points (design review R2: beyond
 * 50 mV the probe would measure a shifted stage). A loop whose crossover is not found counts as a

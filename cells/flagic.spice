@@ -1,4 +1,4 @@
-* flagic: the top of the macro. It only connects the blocks (docs/conventions.md) and carries
+* flagic: the top of the macro. It only connects the blocks (doc/conventions.md) and carries
 * the estimated wire loads between them (the kit's cparasitic, to AVSS), until the core is drawn.
 *
 * flagic_core brings each op-amp's output out apart from the net it drives (O1 -> V1, O2 -> V2)

@@ -2,7 +2,7 @@
 * One unit u = cap_cmim 5.7 x 5.7 um (about 50 fF); an element of N units is one instance, m = N.
 * CA: CAT (top, n4) to CAB (bottom, V2); CB: CBT (top, n5) to CBB (bottom, V1). Bottom plates on
 * the op-amp outputs, the low-impedance side. C = 521u = 25.9 pF, sized from the measured FBR
-* conductance and the whole filter's f0 at typical (docs/design-notes.md, "Sizing C"; the first
+* conductance and the whole filter's f0 at typical (doc/design-notes.md, "Sizing C"; the first
 * cut was 509u): change m of XCA and XCB, and c of XCPCA and XCPCB (0.4f x m).
 * CXA: top plates on XAN (n5), a fixed 49u to XAF plus bits 1u, 2u, 4u, 8u, 16u whose bottom
 * plates go to XAF through a transmission gate when Qn is high (left open when low: the bit then

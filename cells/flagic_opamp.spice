@@ -17,8 +17,8 @@ XMB  IB IB AVDD AVDD sg13_hv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=2
 XM5  TAIL IB AVDD AVDD sg13_hv_pmos w=30u l=2u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
 * M1, M2: input pair 120u/1u (12 x 10u), 7.5 uA each, weak inversion (gm/Id about 18): gm about
 * 135 uS; bulk on AVDD (the headroom at 3.0 V, -40 C allows it)
-XM1  N0 INN TAIL AVDD sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
-XM2  N1 INP TAIL AVDD sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
+XM1  N0 INN TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
+XM2  N1 INP TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
 * M3 (diode), M4: NMOS mirror load 20u/2u (4 x 5u); L = 2u for the first stage's gain
 XM3  N0 N0 AVSS AVSS sg13_hv_nmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 XM4  N1 N0 AVSS AVSS sg13_hv_nmos w=20u l=2u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u

@@ -3,7 +3,7 @@ flagic: cases of the second review of the plan
 
 The cases of the second review (read from the plan, nothing simulated) that held for the plan,
 each in brief with the run that now shows it. The project's whole review table, with the first
-review's findings R1 to R9, is docs/review.md.
+review's findings R1 to R9, is doc/design_review.rst.
 
 Case 1: the half-clock pattern at n3, looked for at the wrong frequency
 ----------------------------------------------------------------------

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Plot a typical record (band-pass step response) for the README: docs/typical_step.png.
+"""Plot a typical record (band-pass step response) for the README: doc/typical_step.png.
 
-    python3 docs/plot_step.py RUN_FOLDER/typical.raw "caption naming the run"
+    python3 doc/plot_step.py RUN_FOLDER/typical.raw "caption naming the run"
 
 Needs matplotlib (not a dependency of the flagic tool).
 """

@@ -64,7 +64,7 @@ Project rows (design reviews): the half-clock pattern at VOUT (second review, ca
 bench's DC points are within 0.5 mV of VCM but for the cases whose .op fell back to a transient
 op (up to 244 mV: row pm_dc_point missed, pending).
 
-![band-pass step at typical](docs/typical_step.png)
+![band-pass step at typical](doc/typical_step.png)
 
 ## Using it
 
@@ -94,11 +94,11 @@ signoff/pending, which lists every row not yet met and every part not yet built.
 
 ## Layout of the repository
 
-- `cells/`: one block a file, hand-written SPICE (docs/conventions.md has the ports and rules);
+- `cells/`: one block a file, hand-written SPICE (doc/conventions.md has the ports and rules);
   `cells/flagic.spice` is the top, which only connects the blocks and carries the estimated wire
   loads.
 - `benches/`: plain ngspice decks (and `trim.py`, `post.py`) for signoff/flagic.toml.
 - `flagic/`: the Python tool (numpy and scipy); `tests/`: its tests, with their inputs in
   `tests/cases/`.
-- `docs/`: design notes (each failure with cause and fix, the sizing of C), the review table,
+- `doc/`: design notes (each failure with cause and fix, the sizing of C), the review table,
   the conventions, and the helpers' briefs.

@@ -147,4 +147,4 @@ Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
   than its five-tap kernel, so the posts of typical and modes exited 1 and voided typical_f0,
   f0_mismatch and the alternation rows. Cause: the step moved from 10 us to 5 us to shorten the
   records. Fix: the fclk/2 pattern is taken in the late window only; the posts were rerun on that
-  run's raw files (figures in README and docs/review.md).
+  run's raw files (figures in README and doc/design_review.rst).
