@@ -4,6 +4,8 @@
 #   make trim CORNER=slow  production trim at a corner's process, 3.3 V, 27 C, then the verify run
 #   make thd | noise | pm | psrr | idd | modes | startup
 #                          one bench of signoff/flagic.toml at CORNER (default tt)
+#   make layout lvs pex    draw the core in Magic (layout/*.tcl), check DRC and LVS, extract
+#                          and re-run each drawn block's row (signoff/<cell>.toml)
 #   make test              the tool's tests (pytest), then `signoff run` on every configuration
 #
 # `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
@@ -16,6 +18,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = signoff sim signoff/flagic.toml
 
 .PHONY: setup typical trim thd noise pm psrr idd modes startup pytest signoff test clean
+.PHONY: layout layout-png lvs pex
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/flagic_*.tcl))
 
 # The Python tool `flagic` (numpy and scipy) and pytest, from PyPI.
 build/.setup: pyproject.toml $(wildcard flagic/*.py)
@@ -38,8 +44,24 @@ thd noise pm psrr idd modes startup: build/.setup
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core: one Magic Tcl script a cell, written into build/layout/.
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+
+layout-png: layout
+	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/layout_$$c.png || exit 1; done
+
+lvs: layout
+	for c in $(LAYOUT_CELLS); do signoff run signoff/$$c.toml --only drc,lvs || exit 1; done
+
+pex: layout
+	for c in $(LAYOUT_CELLS); do signoff run signoff/$$c.toml --only pex,spec || exit 1; done
+
 # Each configuration in signoff/, whole; its wall time is printed. SIGNOFF FAIL or ERROR fails.
-signoff: build/.setup
+signoff: build/.setup layout
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \

@@ -28,16 +28,23 @@ RF1B flo f1b 1k
 RF2B flo f2b 1k
 
 XCLK ck f0 f0b f1 f1b f2 f2b k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b
-+ k3p1 k3p1b k3p2 k3p2b avddck 0 flagic_clkgen
++ k3p1 k3p1b k3p2 k3p2b avddck vsw 0 flagic_clkgen
+* the switch rail as in the filter: the real bias and flagic_vsw, VCM through 50 Ohm (bench-only)
+VVCM vcms 0 {vcm}
+RVCM vcms vcmr 50
+XBIAS ib1 ib2 ib3 run avdd 0 flagic_bias
+RIB1 avdd ib1 200k
+RIB2 avdd ib2 200k
+XVSW vcmr vsw ib3 run avdd 0 flagic_vsw
 
 * the five FBRs; A at VCM + 0.3 V, B at VCM through 50 Ohm (op-amp closed-loop output impedance, bench-only)
 VA va 0 {vcm+0.3}
 VB vb 0 {vcm}
-XF1 a1 b1 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_fbr
-XF2 a2 b2 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_fbr
-XF4 a4 b4 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_fbr
-XF3 a3 b3 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_fbrh
-XF5 a5 b5 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_fbrh
+XF1 a1 b1 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b vsw 0 flagic_fbr
+XF2 a2 b2 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b vsw 0 flagic_fbr
+XF4 a4 b4 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b vsw 0 flagic_fbr
+XF3 a3 b3 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b vsw 0 flagic_fbrh
+XF5 a5 b5 k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b vsw 0 flagic_fbrh
 RA1 va a1 50
 RA2 va a2 50
 RA3 va a3 50
@@ -70,14 +77,17 @@ XW3D k3p2b 0 cparasitic c=100f
 
 .options method=gear reltol=1e-4
 .save v(ck) v(k0p1) v(k0p1b) v(k0p2) v(k0p2b) v(k1p1) v(k1p1b) v(k1p2) v(k1p2b)
-+ v(k2p1) v(k2p1b) v(k2p2) v(k2p2b) v(k3p1) v(k3p1b) v(k3p2) v(k3p2b) i(VICK)
++ v(k2p1) v(k2p1b) v(k2p2) v(k2p2b) v(k3p1) v(k3p1b) v(k3p2) v(k3p2b) i(VICK) v(vsw)
 .tran 10n 3.1u 0 20n
 
 .control
 run
-let lo = 0.1*$&vdd
-let hi = 0.9*$&vdd
-let mid = 0.5*$&vdd
+* the phase lines swing between AVSS and VSW
+meas tran vswl avg v(vsw) from=1u to=3u > /dev/null
+echo "vsw_v = $&vswl"
+let lo = 0.1*vswl
+let hi = 0.9*vswl
+let mid = 0.5*vswl
 let nov = 1
 let trmax = 0
 let tfmax = 0

@@ -56,7 +56,12 @@ RF0B f0bs f0b 1k
 RF1B f1bs f1b 1k
 RF2B f2bs f2b 1k
 XCLK ck f0 f0b f1 f1b f2 f2b k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b
-+ k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_clkgen
++ k3p1 k3p1b k3p2 k3p2b avdd vsw 0 flagic_clkgen
+* the switch rail: VCM + 1.0 V through 100 Ohm with 25 pF, the level flagic_vsw holds within
+* 30 mV at every corner (vsw bench); a bench source, since these transients start from .ic (uic)
+VVSW vsws 0 {vcm + 1.0}
+RVSW vsws vsw 100
+CVSW vsw 0 25p
 * estimated wire of each phase line (bench-only here; the same estimate belongs in cells/flagic.spice)
 XW0A k0p1 0 cparasitic c=100f
 XW0B k0p1b 0 cparasitic c=100f
@@ -87,8 +92,8 @@ RAF amf af 50
 RAH amh ah 50
 RBF bsf bf 50
 RBH bsh bh 50
-XF af bf k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_fbr
-XH ah bh k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b avdd 0 flagic_fbrh
+XF af bf k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b vsw 0 flagic_fbr
+XH ah bh k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b k3p1 k3p1b k3p2 k3p2b vsw 0 flagic_fbrh
 
 * charge meters (bench-only): the A current into 1 pF, integrated by the simulator's own method,
 * so v(qf) x 1 pF is the charge through A; 1e12 Ohm only gives the node a DC path (tau 1 s)

@@ -7,14 +7,14 @@ flagic modes: the step response in each mode, F = 7, Q code 16 (design review R1
 .include benches/fixture.inc
 .param vstep=0.1
 .include benches/filter.inc
-.save v(vout)
+.save v(vout) v(vin)
 .tran 20n 45u 0 50n
 .control
 foreach md 0 1 2 3
   alterparam mode = $md
   reset
   run
-  write modes_{$md}.raw v(vout)
+  write modes_{$md}.raw v(vout) v(vin)
   destroy all
 end
 .endc

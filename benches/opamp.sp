@@ -28,7 +28,7 @@ VCMS vcms 0 DC {vcm}
 
 * --- group A: Tian's probe, CL = 2 pF ---
 VDDA avdda 0 DC {vdd}
-XBA iba1 iba2 avdda 0 flagic_bias
+XBA iba1 iba2 XBA_ib3 XBA_run avdda 0 flagic_bias
 * A1: voltage injection (VZA1 between the load side fa1 and the output ra1)
 XA1 vcma1 fa1 ra1 iba1 avdda 0 flagic_opamp
 RA1 vcma1 vcms 1k
@@ -43,7 +43,7 @@ CLA2 fa2 0 2p
 
 * --- group B: Tian's probe, CL = 10 pF ---
 VDDB avddb 0 DC {vdd}
-XBB ibb1 ibb2 avddb 0 flagic_bias
+XBB ibb1 ibb2 XBB_ib3 XBB_run avddb 0 flagic_bias
 XB1 vcmb1 fb1 rb1 ibb1 avddb 0 flagic_opamp
 RB1 vcmb1 vcms 1k
 VZB1 fb1 rb1 DC 0 AC 1
@@ -56,7 +56,7 @@ CLB2 fb2 0 10p
 
 * --- group C: open loop through a large L/C break, CL = 10 pF ---
 VDDC avddc 0 DC {vdd}
-XBC ibc1 ibc2 avddc 0 flagic_bias
+XBC ibc1 ibc2 XBC_ib3 XBC_run avddc 0 flagic_bias
 VAC acin 0 DC 0 AC 1
 * C1: output DC point moved by VSH1 (OUT = INN + VSH1, INN held at VCM by the loop)
 XC1 vcmc1 nc1 oc1 ibc1 avddc 0 flagic_opamp
@@ -79,7 +79,7 @@ CC2 nc2 acin 1
 VDDDB avdddb 0 DC {vdd} AC 1
 VDDD1 avddd1 0 DC {vdd} AC 1
 VDDD2 avddd2 0 DC {vdd} AC 1
-XBD ibd1b ibd2 avdddb 0 flagic_bias
+XBD ibd1b ibd2 XBD_ib3 XBD_run avdddb 0 flagic_bias
 * VMIB measures the reference current of D1
 VMIB ibd1 ibd1b DC 0
 XD1 vcmd1 od1 od1 ibd1 avddd1 0 flagic_opamp
@@ -91,7 +91,7 @@ COD2 od2 0 2p
 
 * --- group F: input capacitance of a follower (AC current into INP, INN = OUT) ---
 VDDF avddf 0 DC {vdd}
-XBF ibf1 ibf2 avddf 0 flagic_bias
+XBF ibf1 ibf2 XBF_ib3 XBF_run avddf 0 flagic_bias
 VINF vinf 0 DC {vcm} AC 1
 VMF vinf inpf DC 0
 XF1 inpf of1 of1 ibf1 avddf 0 flagic_opamp
@@ -102,7 +102,7 @@ COF2 of2 0 2p
 
 * --- group E: settling in unity feedback, 100 mV step ---
 VDDE avdde 0 DC {vdd}
-XBE ibe1 ibe2 avdde 0 flagic_bias
+XBE ibe1 ibe2 XBE_ib3 XBE_run avdde 0 flagic_bias
 VSTEP vsts 0 DC {vcm-0.05} PULSE({vcm-0.05} {vcm+0.05} 200n 5n 5n 2u 4u)
 RSTEP vsts vst 1k
 XE1 vst oe1 oe1 ibe1 avdde 0 flagic_opamp

@@ -1,4 +1,4 @@
-flagic_bias start-up from the zero state: 10 us AVDD ramp, both op-amps as its loads
+flagic_bias start-up from the zero state: 10 us AVDD ramp, both op-amps and the switch rail as its loads
 * The bias feeds the two op-amps (IB1 -> XA1, IB2 -> XA2), each a follower of VCM with 10 pF, as
 * in the filter. AVDD ramps 0 -> {vdd} in 10 us from t = 0 through 5 Ohm (bench source
 * resistance); VCM ramps with it: a PWL 0 -> {vdd/2} in 10 us through 1 kOhm (the reference's
@@ -13,6 +13,9 @@ flagic_bias start-up from the zero state: 10 us AVDD ramp, both op-amps as its l
 *   t_band_us        the same time counted from t = 0 (the ramp's start)
 *   i_startup_ua     current of the start-up circuit (MS, MPX, MQ) at the end of the run
 *   bias_dc_err_pct  IB1 at the end of the run against its DC value, %
+*   vsw_margin_min_v least VSW - max(VCM, O1, O2) through the run (the switches' P+ diffusions
+*                    sit at those levels; below about -0.4 V their n-wells would forward-bias)
+*   vsw_v            VSW at the end of the run
 .csparam vdd = {vdd}
 
 * supply: 0 -> vdd in 10 us, 5 Ohm source resistance (bench only)
@@ -22,7 +25,11 @@ RVDD avdds avdd 5
 VCMS vcms 0 DC {vdd/2} PWL(0 0 10u {vdd/2})
 RVCM vcms vcm 1k
 
-XBIAS ib1b ib2b avdd 0 flagic_bias
+XBIAS ib1b ib2b ib3 run avdd 0 flagic_bias
+* the switch rail, its drivers' mean current (10 uA) as a bench sink, and its margin over the
+* switched signals through the ramp (design review R13)
+XVSW vcm vsw ib3 run avdd 0 flagic_vsw
+GLOAD vsw 0 vsw 0 4u
 * VM1, VM2 measure the output currents (bench-only ammeters)
 VM1 ib1 ib1b DC 0
 VM2 ib2 ib2b DC 0
@@ -34,7 +41,7 @@ CO2 o2 0 10p
 * the zero state: PMOS mirror gates at AVDD, NMOS mirror gates at AVSS (both 0 V at t = 0)
 .ic v(xbias.pb)=0 v(xbias.nb)=0 v(ib1)=0 v(ib2)=0 v(xa1.n0)=0 v(xa2.n0)=0
 
-.save i(vm1) i(vm2) v(avdd) v(xbias.x) v(xbias.ri) v(xbias.nb) v(xbias.pb)
+.save i(vm1) i(vm2) v(avdd) v(vsw) v(vcm) v(o1) v(o2) v(xbias.x) v(xbias.run) v(xbias.nb) v(xbias.pb)
 .save @n.xbias.xms.nsg13_hv_nmos[ids] @n.xbias.xmpxa.nsg13_hv_pmos[ids]
 .save @n.xbias.xmq.nsg13_hv_pmos[ids]
 
@@ -48,7 +55,7 @@ set bias_ua = "$&x"
 let x = i(vm2)*1e6
 set ib2_dc_ua = "$&x"
 tran 20n 40u 0 50n uic
-linearize i(vm1) i(vm2) @n.xbias.xms.nsg13_hv_nmos[ids] @n.xbias.xmpxa.nsg13_hv_pmos[ids] @n.xbias.xmq.nsg13_hv_pmos[ids]
+linearize v(vsw) v(vcm) v(o1) v(o2) i(vm1) i(vm2) @n.xbias.xms.nsg13_hv_nmos[ids] @n.xbias.xmpxa.nsg13_hv_pmos[ids] @n.xbias.xmq.nsg13_hv_pmos[ids]
 let r1 = i(vm1)*1e6/$bias_ua
 let r2 = i(vm2)*1e6/$ib2_dc_ua
 * grid times at which an output is more than 10 % off its DC value
@@ -76,6 +83,13 @@ let x = (abs(ims[n]) + abs(impx[n]) + abs(imq[n]))*1e6
 set i_startup_ua = "$&x"
 let x = (r1[n] - 1)*100
 set bias_dc_err_pct = "$&x"
+let hi1 = v(vcm)
+let hi2 = v(o1)*(v(o1) gt hi1) + hi1*(v(o1) le hi1)
+let hi3 = v(o2)*(v(o2) gt hi2) + hi2*(v(o2) le hi2)
+let vm = vecmin(v(vsw) - hi3)
+echo "vsw_margin_min_v = $&vm"
+let x = v(vsw)[n]
+echo "vsw_v = $&x"
 echo "bias_ua = $bias_ua"
 echo "ib2_dc_ua = $ib2_dc_ua"
 echo "t_band_us = $t_band_us"

@@ -6,10 +6,10 @@ flagic thd: 500 mVpp at 20 kHz on VIN, band-pass, F = 7, Q code 16 (make thd; st
 .include benches/fixture.inc
 .param vin_amp=0.25
 .include benches/filter.inc
-.save v(vout)
+.save v(vout) v(vin)
 .tran 20n 150u 0 50n
 .control
 run
-write thd.raw v(vout)
+write thd.raw v(vout) v(vin)
 .endc
 .end

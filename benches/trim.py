@@ -24,7 +24,7 @@ HEADER = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 CODES = (16, 6)          # the nominal code (untrimmed Q is a record) and one well below it
 TARGET_Q = 4.0
-FIT = ("--fs", "1e6", "--start", "5.5e-6")   # the clock, and just after the step at 5 us
+FIT = ("--fs", "1e6")   # the clock; the fit starts half a clock after the step in v(vin)
 
 
 def at_trim_conditions(header):
@@ -47,7 +47,7 @@ def record(name, header, qcode):
 .include {ROOT}/benches/ringing.inc
 .control
 run
-write {name}.raw v(vout)
+write {name}.raw v(vout) v(vin)
 .endc
 .end
 """)

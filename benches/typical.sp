@@ -8,6 +8,6 @@ flagic typical: the whole filter, band-pass, F = 7 (20 kHz), Q code 16 (Q = 4), 
 .include benches/ringing.inc
 .control
 run
-write typical.raw v(vout)
+write typical.raw v(vout) v(vin)
 .endc
 .end

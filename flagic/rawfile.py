@@ -165,8 +165,8 @@ def _count(keys: dict[str, str], key: str, where: str) -> int:
     return n
 
 
-def read_vector(path: str, vector: str) -> tuple[np.ndarray, np.ndarray]:
-    """Time and one vector from the last transient plot of a raw file that holds that vector."""
+def _transient_plot(path: str, vector: str) -> tuple[Plot, int]:
+    """The last transient plot of a raw file that holds `vector`, and that vector's column."""
     plots = read_raw(path)
     timed = [p for p in plots if p.names[0].lower() == "time"]
     if not timed:
@@ -174,6 +174,34 @@ def read_vector(path: str, vector: str) -> tuple[np.ndarray, np.ndarray]:
     for plot in reversed(timed):
         i = plot.index(vector)
         if i is not None:
-            return plot.data[:, 0], plot.data[:, i]
+            return plot, i
     have = ", ".join(timed[-1].names[1:12]) + (", ..." if len(timed[-1].names) > 12 else "")
     raise RawError(f"no vector {vector} (it has {have})")
+
+
+def read_vector(path: str, vector: str) -> tuple[np.ndarray, np.ndarray]:
+    """Time and one vector from the last transient plot of a raw file that holds that vector."""
+    plot, i = _transient_plot(path, vector)
+    return plot.data[:, 0], plot.data[:, i]
+
+
+@dataclass
+class Record:
+    """One whole-filter record: time, the measured vector and, when the plot holds it, the input."""
+    path: str
+    t: np.ndarray
+    x: np.ndarray                 # the measured vector (v(vout) unless told otherwise)
+    vin: np.ndarray | None        # the input vector of the same plot, or None
+
+
+def read_record(path: str, vector: str = "v(vout)", vin: str = "v(vin)") -> Record:
+    """`vector` and, if the same plot holds it, `vin`, from the last transient plot holding
+    `vector`. The time must run forwards over at least two points."""
+    plot, i = _transient_plot(path, vector)
+    t = plot.data[:, 0]
+    if len(t) < 2 or not t[-1] > t[0]:
+        raise RawError(f"too short: the record holds {len(t)} points")
+    if np.any(np.diff(t) < 0):
+        raise RawError("the time vector runs backwards")
+    j = plot.index(vin)
+    return Record(path, t, plot.data[:, i], None if j is None or j == i else plot.data[:, j])

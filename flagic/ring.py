@@ -2,7 +2,8 @@
 
 The record is sampled once a clock period, at t_k = t0 + k / fs (t0 = 0.45 / fs by default: just
 before the end of the first half clock of a clock that rises at t = 0, so each sample sees the
-same phase). After the step the samples follow a pole pair and a constant:
+same phase; the instants are flagic.clock's). After the step the samples follow a pole pair and
+a constant:
 
     x[n] = a1 x[n-1] + a2 x[n-2] + c                   (linear prediction, least squares)
     z^2 - a1 z - a2 = 0,  z = r exp(+-j theta)          (a complex pair: a1^2 + 4 a2 < 0)
@@ -24,6 +25,8 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
+
+from .clock import TOLERANCE, first_sample, sample
 
 
 class FitError(Exception):
@@ -48,15 +51,6 @@ class Ringing:
     samples: int          # samples fitted
     start: float          # time of the first fitted sample, s
     refined: bool         # True when the nonlinear fit was kept
-
-
-def sample(t: np.ndarray, x: np.ndarray, fs: float, t0: float) -> tuple[np.ndarray, np.ndarray]:
-    """The record at t0 + k/fs, every k whose time lies inside it (linear interpolation)."""
-    k_first = math.ceil((t[0] - t0) * fs - 1e-9)
-    k_last = math.floor((t[-1] - t0) * fs + 1e-9)
-    k = np.arange(k_first, k_last + 1)
-    tk = np.clip(t0 + k / fs, t[0], t[-1])
-    return tk, np.interp(tk, t, x)
 
 
 def start_after_step(xk: np.ndarray) -> int:
@@ -145,11 +139,12 @@ def fit_samples(tk: np.ndarray, xk: np.ndarray, fs: float) -> Ringing:
 
 def fit_record(t: np.ndarray, x: np.ndarray, fs: float, t0: float | None = None,
                start: float | None = None) -> Ringing:
-    """Sample a record at t0 + k/fs and fit its ringing after `start` (default: after the step)."""
+    """Sample a record at t0 + k/fs and fit its ringing from the first sample at or after `start`
+    (default: the first sample after the largest jump between two samples)."""
     if fs <= 0:
         raise FitError(f"fs must be positive (got {fs:g})")
     if t0 is None:
-        t0 = 0.45 / fs
+        t0 = first_sample(fs)
     if len(t) < 2 or not t[-1] > t[0]:
         raise FitError(f"no ringing: too few samples (the record holds {len(t)} points)")
     if np.any(np.diff(t) < 0):
@@ -158,5 +153,5 @@ def fit_record(t: np.ndarray, x: np.ndarray, fs: float, t0: float | None = None,
     if start is None:
         first = start_after_step(xk)
     else:
-        first = int(np.searchsorted(tk, start, side="right"))
+        first = int(np.searchsorted(tk, start - TOLERANCE / fs, side="left"))
     return fit_samples(tk[first:], xk[first:], fs)

@@ -1,0 +1,102 @@
+"""The step response in each mode (design reviews R1 and R12): poles, gains, patterns, notch.
+
+For each record (band-pass, low-pass, high-pass, notch, in that order; suffixes _bp _lp _hp
+_notch), with the step found by flagic.step (v(vin) or --tstep) and its size from v(vin) or
+--vstep:
+
+    f0_hz, q        the ringing's poles from half a clock after the step (flagic.ring)
+    dc_gain         (the level the ringing settles to - the level before) / step
+    edge_gain       (the first fitted sample - the level before) / step
+    alt_*           the patterns (flagic.pattern)
+
+The level before is the mean of the once-a-clock samples in the three clocks before the step.
+
+    mode_shape_errors   how many of the eight gains miss the mode table by more than
+                        SHAPE_TOLERANCE: DC and edge gains 0 and 0 (band-pass), 1 and 0
+                        (low-pass), 0 and 1 (high-pass), 1 and 1 (notch)
+    notch_depth_db      20 log10 |H(j w0)| of the notch, from its step response: with its poles
+                        known (its own ringing fit), the ringing's amplitude and phase at the
+                        step's time and the change of level are fitted, and for
+                        N(s) = s^2 + a s + b over D(s) = s^2 + (w0/Q) s + w0^2 they give b (from
+                        the level) and a (from the ringing), so |H(j w0)| = |b - w0^2 + j a w0| /
+                        (w0^2 / Q) (flagic.fit.response_at_f0, high-frequency gain 1)
+
+The filter's own start-up ringing (a few mV at the poles, from the record's start) adds to the
+step's ringing and bounds the depth that a single record can show; with --notch-quiet, the notch
+record with VIN quiet is subtracted from the notch record before the depth (poles, ringing and
+level) is fitted, which cancels it (as the quiet record does for psr).
+"""
+
+from __future__ import annotations
+
+import numpy as np
+
+from .clock import TOLERANCE, sample
+from .fit import linear_fit, pair_columns, response_at_f0
+from .measure import (Figures, MeasureError, before_level, blame, check_pair, clock_difference,
+                      db, input_step, vin_quiet)
+from .pattern import patterns
+from .rawfile import Record
+from .ring import fit_samples
+from .step import fit_start
+
+MODES = ("bp", "lp", "hp", "notch")
+TABLE = {"bp": (0, 0), "lp": (1, 0), "hp": (0, 1), "notch": (1, 1)}   # (DC gain, edge gain)
+SHAPE_TOLERANCE = 0.25
+
+
+def one_mode(rec: Record, name: str, fs: float, tstep, vstep):
+    step, size = input_step(rec, fs, tstep, vstep)
+    out = Figures()
+    with blame(rec.path):
+        tk, xk = sample(rec.t, rec.x, fs)
+        fit = tk >= fit_start(step, fs) - TOLERANCE / fs
+        ring = fit_samples(tk[fit], xk[fit], fs)
+        before = before_level(tk, xk, step.time, fs, rec.path)
+        dc = (ring.offset - before) / size
+        edge = (xk[fit][0] - before) / size
+        out.add(f"f0_hz_{name}", ring.f0_hz, ".7g")
+        out.add(f"q_{name}", ring.q, ".6g")
+        out.add(f"dc_gain_{name}", dc, ".6g")
+        out.add(f"edge_gain_{name}", edge, ".6g")
+        out.extend(patterns(rec.t, rec.x, fs, step, f"_{name}"))
+    return out, (dc, edge), ring, step, size
+
+
+def notch_depth(rec: Record, quiet: Record | None, ring, step, size, fs: float) -> float:
+    """20 log10 |H(j w0)| of the notch record; with its quiet twin, of their difference, whose
+    poles are then fitted again (the start-up cancelled)."""
+    if quiet is None:
+        tk, xk = sample(rec.t, rec.x, fs)
+    else:
+        tk, xk = clock_difference(rec, quiet, fs, rec.t[0], same_length=False)
+        check_pair(tk, xk, step.time, size, rec, quiet)
+    with blame(rec.path):
+        before = before_level(tk, xk, step.time, fs, rec.path)
+        fit = tk >= fit_start(step, fs) - TOLERANCE / fs
+        if quiet is not None:
+            ring = fit_samples(tk[fit], xk[fit], fs)
+        cols = [*pair_columns(tk[fit], ring.sigma, ring.omega_d, step.time), np.ones(fit.sum())]
+        (a_cos, b_sin, c), _ = linear_fit(cols, xk[fit])
+        h = response_at_f0(a_cos, b_sin, c - before, ring.sigma, ring.omega_d, size, 1.0)
+        return db(abs(h), "the notch's response at f0")
+
+
+def modes(records: list[Record], fs: float, tstep: float | None = None,
+          vstep: float | None = None, notch_quiet: Record | None = None) -> Figures:
+    if len(records) != len(MODES):
+        raise MeasureError(f"{len(records)} records for the {len(MODES)} modes")
+    out = Figures()
+    errors = 0
+    for rec, name in zip(records, MODES):
+        figs, gains, ring, step, size = one_mode(rec, name, fs, tstep, vstep)
+        out.extend(figs)
+        errors += sum(abs(g - want) > SHAPE_TOLERANCE for g, want in zip(gains, TABLE[name]))
+        if name == "notch":
+            if notch_quiet is not None:
+                with blame(notch_quiet.path):
+                    vin_quiet(notch_quiet, fs)
+            depth = notch_depth(rec, notch_quiet, ring, step, size, fs)
+    out.add("notch_depth_db", depth, ".4g")
+    out.add("mode_shape_errors", errors, ".0f")
+    return out

@@ -148,3 +148,226 @@ Cx0 = 98u so that Cx(16) = 130u = C/4 within a unit.
   f0_mismatch and the alternation rows. Cause: the step moved from 10 us to 5 us to shorten the
   records. Fix: the fclk/2 pattern is taken in the late window only; the posts were rerun on that
   run's raw files (figures in README and doc/design_review.rst).
+
+## Sizes and their reasons, by block
+
+What the cells' first-cut headers said, moved here from the cells (each cell now carries a
+banner and short labels). Figures are from the schematic and the block benches named, made
+before the switch rail and the input pairs' own n-wells unless a line says otherwise.
+
+### flagic_opamp
+
+flagic_opamp: two-stage Miller op-amp, PMOS input pair, NMOS second stage, Cc with nulling RZ.
+
+IB: the bias (flagic_bias IB1 or IB2) sinks 5 uA from the diode MB; MB's gate sets the tail M5
+(3 x MB, 15 uA) and the second-stage source M7 (12 x MB, 60 uA). AVDD current 78.8 uA at tt
+(IB 4.91 uA), 58.8 uA at slow, 105 uA at fast (the bias current rises with temperature).
+Measured (benches/opamp.sp, tt): A0 80.7 dB, GBW 8.7 MHz (CL 10 pF), unity-feedback phase
+margin 98.7 deg (2 pF) and 78.3 deg (10 pF), PSRR from AVDD 86 dB at 20 kHz, input
+capacitance about 0.25 pF (INN, open loop) and 0.17 pF (INP of a follower).
+The gates of M5 and M7 follow AVDD with MB, so AVDD ripple meets only their output conductance.
+Polarity: INP drives M2, on the side of the mirror output N1; N1 drives M6, which inverts.
+
+Device notes:
+- M5: tail 3 x MB (6 x 5u), 15 uA; moderate inversion keeps its VSD(sat) small for the VCM + 0.3 V input at 3.0 V
+- M1, M2: input pair 120u/1u (12 x 10u), 7.5 uA each, weak inversion (gm/Id about 18): gm about 135 uS; bulk on AVDD in the first cut, on TAIL since the supply-rejection repair
+- M3 (diode), M4: NMOS mirror load 20u/2u (4 x 5u); L = 2u for the first stage's gain
+- M6: second-stage driver 160u/0.5u (16 x 10u), 60 uA at about 0.4 uA/um: gm about 1.2 mS with little gate capacitance on N1 (the second pole is gm6/CL)
+- RZ: nulling resistor, rppd 1u x 15u (about 4.0 kOhm with contacts), several times 1/gm6 (0.8 kOhm): a left-half-plane zero near 20 MHz, above the second pole at CL = 10 pF, which buys the phase at 10 pF. rppd like the bias's RB, and gm6 follows 1/RB, so RZ*gm6 holds over corners.
+- CC: Miller capacitor, cap_cmim 40u x 40u (about 2.4 pF): GBW = gm1/CC about 8.7 MHz at tt, 6.5 MHz at slow_hot. Bottom plate on OUT (the low-impedance side); its estimated parasitic 0.8 % = 19 fF
+
+### flagic_bias
+
+flagic_bias: beta-multiplier current reference with a latch start-up, two current sinks.
+
+Core: NMOS M1 (diode) and M2 (4 x M1, source on RB) carry the same current through the PMOS
+mirror M3/M4, so I*RB = VGS1 - VGS2: about 5 uA at tt, with gm of an M1-like device set by RB
+(constant gm), so the op-amps' gm tracks 1/RB and their GBW 1/(RB*Cc).
+Outputs: MO1, MO2 copy M1 (1:1) and sink each op-amp's reference current (5 uA) from its IB pin,
+where the op-amp holds a diode-connected PMOS to AVDD.
+
+Start-up (off once running, no static current then): X is the "off" flag, RI (now the port RUN) the "running" flag.
+  off (zero state): NB = 0 so MNX is off; RI starts low, so MPX (weak) pulls X to AVDD, MR holds
+  RI low: X high turns MS on, which pulls PB down and pushes NB up (current from M4 into M1).
+  running: MNX (an M1 copy, 5 uA) beats MPX (about 1 uA), X falls, MR turns off, MQ (a PB
+  mirror) pulls RI to AVDD and MPX off. Then X = 0 and RI = AVDD: MS, MPX, MR carry no current,
+  MQ and MNX sit in triode at VDS = 0. What is left is leakage (under 2 pA at every corner).
+  Limit: the latch is set to its start state by the supply ramp (CX, CRI) and at power-up. If the
+  core is stopped while AVDD stays up, the latch stays in its running state and nothing restarts
+  the core until AVDD is cycled: a restart from any state needs an always-on element, about
+  1 uA with these devices (over the 1 % the start-up may draw once running).
+Supply current: 2 x 4.9 uA core + 2 x 4.9 uA outputs = 18.9 uA at tt (budget 25 uA); the core
+current rises with temperature: 3.7 uA at slow (-40 C), 6.5 uA at fast (85 C, bcs).
+The outputs (drains at the op-amps' IB, about 2.4 V) copy M1 (0.71 V) with channel-length
+modulation: IB = 4.91 uA at tt.
+
+
+Device notes:
+- --- core --- M1: W/L 10u/2u (2 x 5u), about 0.5 uA/um: moderate inversion, VGS about 0.71 V at tt
+- RB: 67 squares of rppd (about 17.4 kOhm with contacts): sets 4.9 uA at tt
+- M3, M4: PMOS mirror 10u/2u each, about 0.5 uA/um; M4 is the diode on the M2 side
+- CPB: 0.49 pF (cap_cmim 18u x 18u) from PB to AVDD, CNB: 0.49 pF from NB to AVSS. PB then follows AVDD through a supply ramp without M4 conducting, and NB stays at AVSS: a ramp's displacement current does not seed the core (at parasitic caps alone it started the core by itself about 13 us after a 10 us ramp), so the start-up is what starts it. They also hold the mirror gates against AVDD ripple and noise. Bottom plates on AVDD and AVSS; estimated parasitic 0.8 % = 4 fF.
+- --- outputs: copies of M1, 5 uA each into the op-amps' IB diodes ---
+- MO3: the switch rail's reference, M1's W/L at twice its L (output conductance)
+- --- start-up latch --- MPX: weak pull-up of X, 0.3u/10u twice in series (about 1 uA when on), off once RI is high
+- MNX: M1 copy (5 uA when running) pulls X down, several times stronger than MPX
+- MR: holds RI low while X is high (small; MQ takes over once X falls)
+- MQ: PB mirror 1u/2u (0.5 uA capacity) pulls RI to AVDD when running
+- CX: 55 fF (cap_cmim 6u x 6u) from X to AVDD, CRI: 97 fF (8u x 8u) from RI to AVSS: through a supply ramp X follows AVDD and RI stays at AVSS (against MPX's gate capacitance to AVDD), so the latch powers up in its start state; statically MPX then holds X up and MR holds RI down. Bottom plates on AVDD and AVSS; estimated parasitics 0.8 %: under 1 fF, AVDD to AVSS.
+- MS: start-up device, from PB (M4's diode) into NB (M1's diode) while X is high
+
+### flagic_fbr
+
+flagic_fbr: full FBR (FBR1, FBR2, FBR4), groups 2u 2u 4u 8u
+Floating bilinear resistor (thesis Eq. 4.35): four bit groups, each a cap_cmim with its own
+four transmission gates. Phase 1: top plate Tn on A, bottom plate Bn on B; phase 2 crossed
+(Tn on B, Bn on A). Each group passes 4 fclk Cn (VA - VB), so G = 4 fclk C_R with
+C_R = (F + 1) C_Ru, C_Ru = 2u (groups 2u, 2u, 4u, 8u; K0 always clocked,
+K1..K3 follow F0..F2 in flagic_clkgen, held open when off).
+Switch unit: one NMOS 0.3/0.45 and one PMOS 0.3/0.45 per 1u of capacitor (m = units), the same
+unit in flagic_fbr and flagic_fbrh, so junction and plate parasitics scale with the code and
+the half cell is exactly half. Minimum width: the unit TG is at most 30 kOhm at slow (3.0 V,
+-40 C, worst at VCM +/- 0.6 V), so two in series with 1u settle with tau = 3 ns against the
+400 ns budget; any wider switch only adds junction charge and injection. Equal NMOS and PMOS
+gate area: their channel charges cancel in part at mid-rail. The four gates of a group are
+equal, so supply-dependent injected charge cancels between phases.
+Bottom-plate estimate 0.4 fF a unit (0.8 %), on Bn. Finger layout: at each plate the phase-1
+and phase-2 switch of one type (S1 and S3 on Tn, S2 and S4 on Bn) are a two-finger pair
+sharing the plate diffusion in the middle (drain d = plate), ends on A and B (source s):
+the kit formula for ng = 2, Wf = 0.3u, split between the two: ad = 0.3u x 0.38u / 2 = 0.057p,
+pd = (0.3u + 0.38u) = 0.68u each; as = 0.3u x 0.34u = 0.102p, ps = 2 x (0.3u + 0.34u) = 1.28u.
+This keeps the plate junctions, which add conductance, at their least.
+
+### flagic_caps
+
+flagic_caps: the fixed integrating capacitors CA, CB and the two equal Q half-arrays CXA, CXB.
+One unit u = cap_cmim 5.7 x 5.7 um (about 50 fF); an element of N units is one instance, m = N.
+CA: CAT (top, n4) to CAB (bottom, V2); CB: CBT (top, n5) to CBB (bottom, V1). Bottom plates on
+the op-amp outputs, the low-impedance side. C = 521u = 25.9 pF, sized from the measured FBR
+conductance and the whole filter's f0 at typical (doc/design-notes.md, "Sizing C"; the first
+cut was 509u): change m of XCA and XCB, and c of XCPCA and XCPCB (0.4f x m).
+CXA: top plates on XAN (n5), a fixed 49u to XAF plus bits 1u, 2u, 4u, 8u, 16u whose bottom
+plates go to XAF through a transmission gate when Qn is high (left open when low: the bit then
+loads n5 only through its bottom-plate and switch capacitance, about 0.8 fF a unit). CXB alike
+on XBN, XBF with the same Q bits. Cx = CXA + CXB = 98u + 2u x code; Cx(16) = 130u = C/4 (C = 521u).
+Bit switches: one NMOS 0.3/0.45 and one PMOS 0.3/0.45 per unit (m = units), as in the FBRs: at
+most 30 kOhm a unit at slow, so every bit has tau = R C <= 1.5 ns; static in operation.
+Bottom-plate estimates 0.4 fF a unit (0.8 %). Single-finger devices: as = ad = 0.102p,
+ps = pd = 1.28u.
+
+Device notes:
+- CD (n3) and CE (n5) to VCM, equal: damp the half-clock pattern at n3, keep the notch
+- CXA: fixed part 49u (Cx0 = 98u: Cx(16) = 130u = C/4 within a unit)
+
+### flagic_mode
+
+flagic_mode: 3.3 V decode of MODE[1:0] and five 2:1 VIN/VCM selectors, first cut.
+
+Each element end (E3, E5, E4: far ends of FBR3, FBR5, FBR4; EXA, EXB: far sides of CXA, CXB)
+goes to VIN through one transmission gate or to VCM through another, as the mode table says:
+
+  MODE (M1 M0)     E3   E5   E4   EXA  EXB      end to VIN when
+  00 band-pass     VCM  VCM  VCM  VIN  VIN      E3:  M0 | M1        EXA: M0B | M1
+  01 low-pass      VIN  VCM  VCM  VCM  VCM      E5:  M0 & M1        EXB: not (M0 | M1)
+  10 high-pass     VIN  VCM  VIN  VIN  VCM      E4:  M1
+  11 notch         VIN  VIN  VIN  VIN  VCM
+
+No break-before-make: the mode is static during a run (it is set before the filter runs), so the
+brief overlap of both gates of a selector while MODE changes is harmless; the two gates of a
+selector are driven by a signal and its complement from the same decode gate.
+
+Ron (ss, 3.0 V, -40 C, per um of width, passing 0.9 to 2.1 V: VCM +/- 0.6 V): NMOS 1.9 kohm.um at
+0.9 V, 84 kohm.um at 1.8 V, off near 2.1 V; PMOS 75 kohm.um at 0.9 V, 8.2 kohm.um at 2.1 V, so
+Wp = 3 Wn. Sizes, with the worst Ron that benches/mode.sp measured over VCM +/- 0.6 V (slow;
+slow_hot, the highest) and the largest capacitance each end passes:
+  CXA, CXB (3 to 4.7 pF, carry the input step): NMOS 8 um, PMOS 24 um: 0.38 (0.50) kohm,
+    tau 1.8 (2.4) ns with 4.7 pF, 0.1 % in 12 (16) ns.
+  FBR4 end (C_R up to 0.8 pF): NMOS 2 um, PMOS 6 um: 1.5 (2.0) kohm, 0.1 % in 8 (11) ns.
+  FBR3, FBR5 ends (half FBRs, up to 0.4 pF): NMOS 1 um, PMOS 3 um: 3.0 (4.1) kohm, 0.1 % in
+    8 (11) ns. All far below the 400 ns that a half clock leaves.
+The mode never switches during a run, so the gates' charge injection does not matter; their
+junction capacitance sits on VIN, VCM and the element ends, all driven nodes, not on n3, n4, n5.
+
+Junction areas (conventions: z1 = 0.34 um, z2 = 0.38 um), drain = the element end:
+  W one finger:              as = ad = W*0.34u, ps = pd = 2*(W + 0.34u)
+  8u,  ng = 2, Wf = 4 um:    as = 2.72p, ad = 1.52p, ps = 17.36u, pd = 8.76u
+  24u, ng = 6, Wf = 4 um:    as = 4u*(0.68u + 2*0.38u) = 5.76p, ad = 4u*0.38u*3 = 4.56p,
+                             ps = 2*(4u*4 + 0.68u + 0.76u) = 34.88u, pd = (4u + 0.38u)*6 = 26.28u
+  6u,  ng = 2, Wf = 3 um:    as = 2.04p, ad = 1.14p, ps = 13.36u, pd = 6.76u
+
+Device notes:
+- ---- decode (3.3 V static CMOS; NMOS 1/0.45 um, PMOS 2/0.4 um, series PMOS of a NOR 4 um) ---- S3B = NOR(M0, M1): high in band-pass only. E3 to VIN on S3; EXB to VIN on S3B.
+- S4 = M1 (high-pass and notch), rebuffered: S4 = not M1B, S4B = not M1 (one gate load each pin).
+- SXAB = NOR(M0B, M1): high in low-pass only. EXA to VIN on SXA.
+- ---- selectors: for each end a VIN gate (on when its select is high) and a VCM gate ---- E3 (half FBR): VIN on S3, VCM on S3B. NMOS 1 um, PMOS 3 um.
+- E4 (full FBR, C_R up to 0.8 pF): VIN on S4, VCM on S4B. NMOS 2 um, PMOS 6 um (two fingers).
+- EXA (CXA, 3 to 4.7 pF): VIN on SXA, VCM on SXAB. NMOS 8 um, PMOS 24 um.
+
+### flagic_clkgen
+
+flagic_clkgen: two-phase non-overlapping clock of cross-coupled NANDs with delay stages, gated
+and buffered for each FBR bit group. Phase 1 while CK is high. K0 always runs; K1, K2, K3 run
+when F0, F1, F2 are high, else hold P1 = P2 = 0 and P1B = P2B = AVDD. Each line drives that
+group's gates in all five FBRs (FBR1, 2, 4 full, FBR3, 5 half) and its wire.
+Measured (benches/clkgen.sp, five FBRs and 100 fF of wire a line, F = 7): non-overlap 17.6 /
+16.1 / 18.2 ns at tt / fast / slow (switches fully off to first on, 10 %/90 %), edges <= 1.6 ns
+(10-90 %, every corner), P to PB skew <= 0.15 ns, AVDD 9.9 uA at tt (5 uA of it the wire).
+Helper subcircuits first (flagic_clkgen_*), used by flagic_clkgen alone. All 3.3 V devices,
+NMOS bulk AVSS, PMOS bulk AVDD; L at the minimum (0.45 / 0.40 um) except in the delay stages.
+
+Device notes:
+- small logic gate (its loads are a few fF): series NMOS at 2x the inverter width, PMOS 0.6 um
+- long-channel inverter into a MIM load: about 7 ns a stage at fast (ff, 3.6 V, 85 C), 8 ns at slow; PMOS at half the NMOS length to even out rise and fall. The long L also bounds the crowbar current of the next stage while this slow edge passes.
+- load 2u (~100 fF), bottom plate on AVSS (its estimate is then shorted; kept for the rule)
+- x = NAND(PH, F); PB = DRV(INV(x)); P = DRV(TG(x)). The always-on transmission gate stands in for the inverter of the other path, so P and PB switch together (matched delay).
+- pre-inverter of the PB path (drives one line driver, about 10 fF)
+- always-on transmission gate of the P path, sized like the pre-inverter: skew < 0.1 ns at tt
+- line drivers, equal for P and PB: each line carries up to 64 unit switch gates (K3: 8u x 2 x 3 full + 4u x 2 x 2 half, about 50 fF) and its wire (100 fF estimated); edges about 1 ns, so the drivers can take several times the estimated wire before the 5 ns limit
+- F0B, F1B, F2B: kept for the port convention; this first cut gates with F alone. core: X1 = NAND(CK, D2), X2 = NAND(CKB, D1); D1, D2 are X1, X2 through two delay stages. A phase rises only after the other has fallen and its delay has passed: non-overlap is one delay chain plus one NAND.
+
+### flagic_ls
+
+flagic_ls: 1.2 V to 3.3 V cross-coupled level shifter, first cut.
+
+A (DVDD logic) -> Y (follows A) and YB (its complement), both 0 to AVDD.
+The input inverter alone runs on DVDD (sg13_lv). Two sg13_hv NMOS, one gated by A and one by
+AB, pull down one side each of a cross-coupled sg13_hv PMOS pair; either state holds with no
+static current (one NMOS and the opposite PMOS are off). N1 is low while A is high, N2 the other
+way. Y = not N1 and YB = not N2 are buffered by equal inverters, so both sides carry the same load.
+
+Sizing: the NMOS, with only DVDD = 1.08 V on its gate (ss, -40 C: Vth about 0.73 V, about
+32 uA/um at Vds = 1.5 V), must overcome a PMOS that has the whole AVDD on its gate (about
+160 uA/um at L = 0.4 um). PMOS 0.5/1.0 um (about 35 uA) against NMOS 4/0.45 um (about 130 uA):
+four to one at the slow corner, more at AVDD 3.6 V with ff. The long PMOS also keeps the pull-up
+of the rising side (the second half of each edge) a few ns, so the duty cycle stays near 50 %.
+Output inverters 2/0.4 um PMOS, 1/0.45 um NMOS: 10-90 % edges of 0.25 to 0.5 ns into 30 fF.
+benches/ls.sp, every corner, DVDD 1.08 V too: delays 0.35 to 1.65 ns, duty cycle within
+0.1 % of the input's at 1 MHz, static current below 5 nA (fast, 85 C). Y switches about 0.5 ns
+before YB on A's rise and after it on A's fall (each output's fast edge comes from its own
+pull-down): Y and YB are not simultaneous complements.
+
+Junction areas (conventions: z1 = 0.34 um, z2 = 0.38 um):
+  one finger W:         as = ad = W*0.34u, ps = pd = 2*(W + 0.34u)
+  ng = 2, Wf = 2 um:    as = 2u*0.68u = 1.36p, ad = 2u*0.38u = 0.76p,
+                        ps = 2*(2*2u + 0.68u) = 9.36u, pd = (2u + 0.38u)*2 = 4.76u
+
+### flagic
+
+flagic: the top of the macro. It only connects the blocks (doc/conventions.md) and carries
+the estimated wire loads between them (the kit's cparasitic, to AVSS), until the core is drawn.
+
+flagic_core brings each op-amp's output out apart from the net it drives (O1 -> V1, O2 -> V2)
+and brings out the high-impedance nodes n3, n4, n5 and the far ends, so that the loop-gain bench
+can break each loop with Tian's probe; flagic joins them and is the macro as the pins give it.
+
+Node names follow the thesis figure of the GIC filter: A1 drives V2 from (n5 - n4), A2 drives V1
+from (n3 - n4); FBR1 V1-n4, FBR2 V2-n3, FBR4 n3-E4, FBR3 and FBR5 n5-E3 and n5-E5, CA n4-V2,
+CB n5-V1, CXA and CXB n5-EXA and n5-EXB; flagic_mode sets E3, E5, E4, EXA, EXB to VIN or VCM.
+
+### Wire loads (cells/flagic.spice, until drawn)
+
+Estimated wire capacitance to AVSS between blocks, as the kit's cparasitic: the high-impedance
+nodes n3, n4, n5 run between the FBR and capacitor arrays and both op-amp inputs, about 30 fF
+each; the op-amp outputs reach every array, about 80 fF; the far ends about 20 fF; VIN and VCM
+are spread over five selectors, about 100 fF; each phase line crosses all five FBRs, about
+40 fF; each level-shifter output and the bias lines about 20 fF; the switch rail VSW 100 fF.
