@@ -21,3 +21,4 @@ RH5 n5 e5 {2*runit/(fcode + 1)}
 + v(e5)={vcm} v(o1)={vcm} v(o2)={vcm}
 .options rshunt=1e12
 .include benches/held_nodeset.inc
+.include benches/held_logic.inc

@@ -9,9 +9,9 @@ XCPCA CAB AVSS cparasitic c=208.4f
 XCB CBT CBB cap_cmim w=5.7u l=5.7u m=521
 XCPCB CBB AVSS cparasitic c=208.4f
 * CD (n3) and CE (n5) to VCM, equal: damp the half-clock pattern at n3, keep the notch
-XCD CDT CDEB cap_cmim w=5.7u l=5.7u m=6
-XCE CET CDEB cap_cmim w=5.7u l=5.7u m=6
-XCPCDE CDEB AVSS cparasitic c=4.8f
+XCD CDT CDEB cap_cmim w=5.7u l=5.7u m=20
+XCE CET CDEB cap_cmim w=5.7u l=5.7u m=20
+XCPCDE CDEB AVSS cparasitic c=16f
 * CXA: fixed part 49u
 XCXAF XAN XAF cap_cmim w=5.7u l=5.7u m=49
 XCPCXAF XAF AVSS cparasitic c=19.6f

@@ -1,0 +1,75 @@
+"""Whole-filter records for the command benches (trim, psrr, modes): one ngspice run a record.
+
+Each record is the fixture of every whole-filter deck (benches/fixture.inc and filter.inc) with
+the kit's corner from $SIGNOFF_HEADER (or a header given), the cells from $SIGNOFF_NETLIST, a few
+.param overrides and a transient; it writes NAME.raw with v(vout) and v(vin) into $SIGNOFF_DIR.
+Records of one bench run side by side, one ngspice thread each. A failed simulation exits
+non-zero, naming its log.
+"""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path.cwd()
+RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
+HEADER = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else ""
+NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+RINGING = "ringing"          # the tran of benches/ringing.inc: the ringing record of `typical`
+
+
+def deck(name, params, tran, header):
+    """The deck text of one record; tran is a .tran card or RINGING."""
+    sets = "\n".join(f".param {key}={value}" for key, value in params.items())
+    if tran == RINGING:
+        tran = f".include {ROOT}/benches/ringing.inc"
+    return f"""flagic record {name}: {', '.join(f'{k} = {v}' for k, v in params.items())}
+{header}
+.include {NETLIST}
+.include {ROOT}/cells/flagic.spice
+.include {ROOT}/benches/fixture.inc
+{sets}
+.include {ROOT}/benches/filter.inc
+.save v(vout) v(vin)
+{tran}
+.control
+run
+write {name}.raw v(vout) v(vin)
+.endc
+.end
+"""
+
+
+def record(name, params, tran=RINGING, header=None):
+    """Simulate one record; return its raw file (exit on failure)."""
+    path = RUN / f"{name}.sp"
+    path.write_text(deck(name, params, tran, HEADER if header is None else header))
+    raw = RUN / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    log = RUN / f"{name}.log"
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, stdout=out,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode or not raw.exists() or re.search(r"^\s*Error", text, flags=re.M):
+        sys.exit(f"records: the simulation of {name} failed (see {log})")
+    return raw
+
+
+def side_by_side(jobs):
+    """Run records (name, params, tran[, header]) in parallel; return their raw files in order."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        return list(pool.map(lambda job: record(*job), jobs))
+
+
+def figures(command, echo=False):
+    """Run a flagic command; return its `name = value` lines as a dict (exit on failure).
+    echo prints them too, as the bench's own figures."""
+    done = subprocess.run([str(c) for c in command], capture_output=True, text=True)
+    if done.returncode:
+        sys.exit(f"records: {' '.join(map(str, command))} failed: {done.stderr.strip()}")
+    if echo:
+        print(done.stdout, end="")
+    return dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, flags=re.M))

@@ -371,3 +371,16 @@ nodes n3, n4, n5 run between the FBR and capacitor arrays and both op-amp inputs
 each; the op-amp outputs reach every array, about 80 fF; the far ends about 20 fF; VIN and VCM
 are spread over five selectors, about 100 fF; each phase line crosses all five FBRs, about
 40 fF; each level-shifter output and the bias lines about 20 fF; the switch rail VSW 100 fF.
+
+## Layout of the op-amp (layout/flagic_opamp.tcl)
+
+- LVS did not see RZ (rppd) as a device (`signoff run signoff/flagic_opamp.toml --only
+  drc,lvs,pex`). Cause: the kit's Magic GDS output writes no EXTBlock (111/0) over the resistor.
+  Fix: a MASKHINTS_EXTBLOCK property in the top cell over the resistor's poly grown by 0.18 um
+  (rule Rppd.d), set under `units internal` (under `units microns` Magic drops it silently).
+- LVS refused the schematic's estimated bottom-plate element XCPCC (an ideal cparasitic).
+  Cause: the estimate stood for what the drawing now holds. Fix: the estimate removed from
+  cells/flagic_opamp.spice; the extracted OUT carries 29.4 fF to AVSS, bottom plate included
+  (the estimate was 19 fF).
+- Generator traps met and avoided: `magic::gencell` needs a loaded edit cell, or the instance is
+  left unnamed; cap_cmim clamps w and l to 30 um unless given `wmax 40 lmax 40`.
