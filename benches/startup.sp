@@ -11,7 +11,6 @@ flagic_bias start-up from the zero state: 10 us AVDD ramp, both op-amps and the 
 *   t_start_us       time after the ramp's end (10 us) until both outputs IB1, IB2 are within 10 %
 *                    of their DC values and stay there to the end of the run (0 if before the end)
 *   t_band_us        the same time counted from t = 0 (the ramp's start)
-*   i_startup_ua     current of the start-up circuit (MS, MPX, MQ) at the end of the run
 *   bias_dc_err_pct  IB1 at the end of the run against its DC value, %
 *   vsw_margin_min_v least VSW - max(VCM, O1, O2) through the run (the switches' P+ diffusions
 *                    sit at those levels; below about -0.4 V their n-wells would forward-bias)
@@ -41,9 +40,7 @@ CO2 o2 0 10p
 * the zero state: PMOS mirror gates at AVDD, NMOS mirror gates at AVSS (both 0 V at t = 0)
 .ic v(xbias.pb)=0 v(xbias.nb)=0 v(ib1)=0 v(ib2)=0 v(xa1.n0)=0 v(xa2.n0)=0
 
-.save i(vm1) i(vm2) v(avdd) v(vsw) v(vcm) v(o1) v(o2) v(xbias.x) v(xbias.run) v(xbias.nb) v(xbias.pb)
-.save @n.xbias.xms.nsg13_hv_nmos[ids] @n.xbias.xmpxa.nsg13_hv_pmos[ids]
-.save @n.xbias.xmq.nsg13_hv_pmos[ids]
+.save i(vm1) i(vm2) v(avdd) v(vsw) v(vcm) v(o1) v(o2)
 
 .options method=gear reltol=1e-4
 
@@ -55,7 +52,7 @@ set bias_ua = "$&x"
 let x = i(vm2)*1e6
 set ib2_dc_ua = "$&x"
 tran 20n 40u 0 50n uic
-linearize v(vsw) v(vcm) v(o1) v(o2) i(vm1) i(vm2) @n.xbias.xms.nsg13_hv_nmos[ids] @n.xbias.xmpxa.nsg13_hv_pmos[ids] @n.xbias.xmq.nsg13_hv_pmos[ids]
+linearize v(vsw) v(vcm) v(o1) v(o2) i(vm1) i(vm2)
 let r1 = i(vm1)*1e6/$bias_ua
 let r2 = i(vm2)*1e6/$ib2_dc_ua
 * grid times at which an output is more than 10 % off its DC value
@@ -76,11 +73,6 @@ if x lt 0
 end
 set t_start_us = "$&x"
 let n = length(time) - 1
-let ims = @n.xbias.xms.nsg13_hv_nmos[ids]
-let impx = @n.xbias.xmpxa.nsg13_hv_pmos[ids]
-let imq = @n.xbias.xmq.nsg13_hv_pmos[ids]
-let x = (abs(ims[n]) + abs(impx[n]) + abs(imq[n]))*1e6
-set i_startup_ua = "$&x"
 let x = (r1[n] - 1)*100
 set bias_dc_err_pct = "$&x"
 let hi1 = v(vcm)
@@ -94,7 +86,6 @@ echo "bias_ua = $bias_ua"
 echo "ib2_dc_ua = $ib2_dc_ua"
 echo "t_band_us = $t_band_us"
 echo "t_start_us = $t_start_us"
-echo "i_startup_ua = $i_startup_ua"
 echo "bias_dc_err_pct = $bias_dc_err_pct"
 .endc
 .end

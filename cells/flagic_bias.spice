@@ -10,8 +10,8 @@ XM2  PB NB NS AVSS sg13_hv_nmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.
 * RB: sets the core current
 XRB  NS AVSS AVSS rppd w=1u l=67u
 * M3, M4: PMOS mirror, M4 the diode
-XM3  NB PB AVDD AVDD sg13_hv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XM4  PB PB AVDD AVDD sg13_hv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM3  NB PB AVDD AVDD sg13_hv_pmos w=10u l=2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
+XM4  PB PB AVDD AVDD sg13_hv_pmos w=10u l=2u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 * CPB, CNB: hold the mirror gates through a ramp
 XCPB  PB AVDD cap_cmim w=18u l=18u
 XCNB  NB AVSS cap_cmim w=18u l=18u
