@@ -384,3 +384,23 @@ are spread over five selectors, about 100 fF; each phase line crosses all five F
   (the estimate was 19 fF).
 - Generator traps met and avoided: `magic::gencell` needs a loaded edit cell, or the instance is
   left unnamed; cap_cmim clamps w and l to 30 um unless given `wmax 40 lmax 40`.
+
+## Layout of the bias (layout/flagic_bias.tcl)
+
+- DRC: TopMetal1 width TM1.a (1.64 um), TopVia1 enclosure TV1.d and spacing TM1.b failed on the
+  first drawing (`signoff run signoff/flagic_bias.toml --only drc,lvs`). Cause: 1 um TopMetal1
+  straps and TopVia1 with no TopMetal1 pad of its own. Fix: a 2 um TopMetal1 pad in the via
+  stack, 2 um straps, CX moved 2 um.
+- Bench probes of devices (`@n.xbias.xms...[ids]`) do not exist on the extracted netlist, which
+  renumbers devices (`signoff run signoff/flagic_bias.toml`: "no such device"). Fix: the bias row
+  bench reads the start-up branch through bench replicas of MS, MPXA and MQ held at their
+  end-of-run terminal voltages; benches/startup.sp no longer probes devices (the start-up branch
+  current is the bias row's figure, signoff/flagic_bias.toml).
+- Dummies with the gate on AVSS and source and drain on NS were kept by LVS as extra devices
+  (a one-diffusion scratch cell, `signoff run` of its own configuration). Fix: dummies with gate,
+  source and drain on one net, which LVS drops.
+- With w = 0.3 um the generator's source and drain strips fail M1.d (and M2.d with viasrc or
+  viadrn 100); `topc 0` or `botc 0` breaks pSD.i and pSD.j. Fix: `topc 1 botc 1` throughout and
+  MPX's strip Metal1 widened by hand.
+- The rppd body's capacitance sits on a floating node in Magic's extraction (14.5 fF to AVSS,
+  held by a 1e15 Ohm Rfloat); harmless for the bias's DC, and the same in the op-amp.
