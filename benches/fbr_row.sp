@@ -1,8 +1,8 @@
 flagic FBR row bench: effective conductance of one drawn FBR at F = 7
 * The block bench of the rows of signoff/flagic_fbr.toml and signoff/flagic_fbrh.toml: one FBR
-* alone, flagic_fbr (half = 0, C_Ru = 2 units) or flagic_fbrh (half = 1, C_Ru = 1 unit), between
-* A = VCM + dV and B = VCM held by bench sources through 50 Ohm (the op-amp's closed-loop output
-* impedance, bench-only). Every bit group clocked (F = 7). The cell is the extracted layout in
+* alone, flagic_fbr (half = 0, C_Ru = 2 units) or flagic_fbrh (half = 1, set by its row's `at`,
+* C_Ru = 1 unit), between A = VCM + dV and B = VCM held by bench sources through 50 Ohm (the
+* op-amp's closed-loop output impedance, bench-only). Every bit group clocked (F = 7). The cell is the extracted layout in
 * signoff run, the schematic with --schematic.
 * Phase lines from bench sources (the clock generator's outputs): 0 / VSW levels, 2 ns edges,
 * 17 ns of non-overlap between one phase's end and the other's start (the clock generator's
@@ -82,7 +82,9 @@ VB bs 0 {vcm}
 VMA as am 0
 RA am a 50
 RB bs b 50
-* stubtest
+* Stubs of both cells, never instantiated: ngspice expands every X line, the one that .if leaves
+* out too, before it reads .if. signoff drops the deck's copy of the cell that it supplies, so the
+* stub that stays is the cell that the configuration does not hold.
 .subckt flagic_fbr A B K0P1 K0P1B K0P2 K0P2B K1P1 K1P1B K1P2 K1P2B K2P1 K2P1B K2P2 K2P2B K3P1 K3P1B K3P2 K3P2B VSW AVSS
 R1 A B 1g
 .ends flagic_fbr
