@@ -25,10 +25,10 @@ VCMS vcms 0 DC {vdd/2} PWL(0 0 10u {vdd/2})
 RVCM vcms vcm 1k
 
 XBIAS ib1b ib2b ib3 run avdd 0 flagic_bias
-* the switch rail, its drivers' mean current (10 uA) as a bench sink, and its margin over the
+* the switch rail, its drivers' mean current (15 uA) as a bench sink, and its margin over the
 * switched signals through the ramp (design review R13)
 XVSW vcm vsw ib3 run avdd 0 flagic_vsw
-GLOAD vsw 0 vsw 0 4u
+GLOAD vsw 0 vsw 0 6u
 * VM1, VM2 measure the output currents (bench-only ammeters)
 VM1 ib1 ib1b DC 0
 VM2 ib2 ib2b DC 0

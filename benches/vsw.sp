@@ -1,6 +1,6 @@
 flagic_vsw block bench: VSW level, its window, AVDD rejection, current
 * The bias (flagic_bias) feeds the rail's IB and RUN; VCM = {vdd/2} through 50 Ohm, clean of AVDD.
-* A 10 uA bench sink from VSW stands for the phase-line drivers' mean current.
+* A 15 uA bench sink from VSW stands for the phase-line drivers' mean current.
 .csparam vdd = {vdd}
 .param vcm = {vdd/2}
 VDD avdd 0 DC {vdd} AC 1
@@ -10,7 +10,7 @@ XBIAS ib1 ib2 ib3 run avdd 0 flagic_bias
 RL1 ib1 avdd 200k
 RL2 ib2 avdd 200k
 XVSW vcm vsw ib3 run avdd 0 flagic_vsw
-ILOAD vsw 0 DC 10u
+ILOAD vsw 0 DC 15u
 .control
 op
 let v = v(vsw)

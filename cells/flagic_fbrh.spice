@@ -6,7 +6,6 @@
 .subckt flagic_fbrh A B K0P1 K0P1B K0P2 K0P2B K1P1 K1P1B K1P2 K1P2B K2P1 K2P1B K2P2 K2P2B K3P1 K3P1B K3P2 K3P2B VSW AVSS
 * group K0: 1u
 XC0 T0 B0 cap_cmim w=5.7u l=5.7u
-XCPC0 B0 AVSS cparasitic c=0.4f
 * S1: phase 1, Tn to A
 XN01 T0 K0P1 A AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 XP01 T0 K0P1B A VSW sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
@@ -21,7 +20,6 @@ XN04 B0 K0P2 A AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28
 XP04 B0 K0P2B A VSW sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 * group K1: 1u
 XC1 T1 B1 cap_cmim w=5.7u l=5.7u
-XCPC1 B1 AVSS cparasitic c=0.4f
 * S1: phase 1, Tn to A
 XN11 T1 K1P1 A AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 XP11 T1 K1P1B A VSW sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
@@ -36,7 +34,6 @@ XN14 B1 K1P2 A AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28
 XP14 B1 K1P2B A VSW sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 * group K2: 2u
 XC2 T2 B2 cap_cmim w=5.7u l=5.7u m=2
-XCPC2 B2 AVSS cparasitic c=0.8f
 * S1: phase 1, Tn to A
 XN21 T2 K2P1 A AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 XP21 T2 K2P1B A VSW sg13_hv_pmos w=0.3u l=0.45u ng=1 m=2 as=0.102p ad=0.057p ps=1.28u pd=0.68u
@@ -51,7 +48,6 @@ XN24 B2 K2P2 A AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2 as=0.102p ad=0.057p ps=
 XP24 B2 K2P2B A VSW sg13_hv_pmos w=0.3u l=0.45u ng=1 m=2 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 * group K3: 4u
 XC3 T3 B3 cap_cmim w=5.7u l=5.7u m=4
-XCPC3 B3 AVSS cparasitic c=1.6f
 * S1: phase 1, Tn to A
 XN31 T3 K3P1 A AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=4 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 XP31 T3 K3P1B A VSW sg13_hv_pmos w=0.3u l=0.45u ng=1 m=4 as=0.102p ad=0.057p ps=1.28u pd=0.68u

@@ -6,8 +6,8 @@
 .subckt flagic_vsw VCM VSW IB RUN AVDD AVSS
 * MB: reference diode, takes IB (5 uA)
 XMB  IB IB AVDD AVDD sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* MC: current source, 4 x MB (20 uA)
-XMC  VSW IB AVDD AVDD sg13_hv_pmos w=80u l=4u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+* MC: current source, 6 x MB (30 uA): drivers take about 15 uA
+XMC  VSW IB AVDD AVDD sg13_hv_pmos w=120u l=4u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
 * MF: follower, strong inversion; bulk on VSW
 XMF  AVSS VCM VSW VSW sg13_hv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * MU: power-up pull-up, off once RUN is high

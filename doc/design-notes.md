@@ -404,3 +404,40 @@ are spread over five selectors, about 100 fF; each phase line crosses all five F
   MPX's strip Metal1 widened by hand.
 - The rppd body's capacitance sits on a floating node in Magic's extraction (14.5 fF to AVSS,
   held by a 1e15 Ohm Rfloat); harmless for the bias's DC, and the same in the op-amp.
+
+## Layout of the FBRs (layout/flagic_fbr.tcl, flagic_fbrh.tcl)
+
+Extracted (`signoff sim signoff/flagic_fbr.toml fbr_row --corner C`): effective conductance at
+F = 7 over 4 fclk (F + 1) C_Ru, against the corner's own unit capacitor, 1.0382 / 1.0333 /
+1.0339 / 1.0427 at tt / slow / slow_hot / fast (half FBR 1.0419 / 1.0367 / 1.0372 / 1.0468);
+the schematic with its bottom-plate estimates read 1.0093 at tt. Area 89.84 x 76.00 um (full),
+59.84 x 76.00 um (half).
+
+- First drawing: ratio 1.0676 at tt. Cause: 21.4 fF between the top and bottom plate nets (their
+  Metal3 buses 1.1 um apart, Metal4 lines side by side) and 104 fF from the plates to fixed nets.
+  Fix: the top-plate switches above the array and the bottom-plate ones below it, so that no
+  top-plate wire runs beside a bottom-plate wire: 1.0427.
+- The kit generator's full top-plate contact added 0.55 fF between the plates a unit. Fix: the
+  43.4 % contact (`ccov`) on the core units: top-bottom coupling 9.5 -> 5.35 fF, ratio 1.0380.
+- A and B wiring: A-B 61 fF and B to the phase lines 104 fF. Cause: A and B stubs beside the gate
+  stubs through the strap rows, A and B buses adjacent. Fix: A and B buses beside the chains,
+  1 um apart: A-B 16.2 fF.
+- DRC: TM2.a at a TopMetal2 jog (overlap now >= 1.52 um) and NW.e1 at the n-well tap (0.9 um of
+  n-well around it in thick oxide).
+- A rerun wrote an empty GDS ("Can't place a cell on an exact copy of itself"): `load` read the
+  .mag of an earlier run. Fix: the script deletes its .mag before `load`.
+- Bench: the half cell's instance was refused ("unknown subckt"): ngspice expands every X line
+  before it reads `.if`. Fix: stubs of both cells in the deck (signoff drops the copy of the
+  cell it supplies).
+- The drawn excess over the schematic (+2.9 % at tt) is about 1.2 % in the kit unit itself as
+  Magic extracts it (1.86 fF of plates to substrate, 0.28 fF between plates, a lone unit), 0.44 %
+  the dummy ring (a variant drawn without it), and 1.4 % switch-area wiring and the buses that
+  join each group's columns. No wiring change removes the first part. So the row holds the drawn
+  value C is sized from, within 1 % at every corner (first band, 1 % around the schematic's
+  value, missed by the drawing at every corner); the spread over corners is -0.47 / +0.44 %,
+  over the architecture's 0.3 % line for plate parasitics, inside the f0 budget's 1.1 % margin.
+  The half cell reads 0.36 % above the full one, so FBR3 and FBR5 are not exactly G/2 (a Q
+  term, trimmed).
+- The phase lines carry about 60 fF of drawn strap in each full FBR (962 fF of wiring in all),
+  so a line now loads its driver with about 350 fF and VSW supplies about 15 uA to the drivers:
+  the rail's current source went from 4 to 6 times its reference (30 uA).
