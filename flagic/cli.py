@@ -20,8 +20,8 @@ clock rises at t = 0 and phase 1 runs while it is high; once-a-clock samples are
 of phase 1, t = k/fs + 0.45/fs, half-clock samples at the ends of both phases (also + 0.95/fs).
 The step's time comes from --tstep, else from v(vin) when the record holds it (ring and trim,
 which need only the fit's start, fall back on the largest jump of VOUT's samples); fits start
-half a clock after it. f0 is the undamped natural
-frequency |s|/2pi of the fitted pole pair (s = fs ln z), Q = |s| / (2 |Re s|).
+half a clock after it. f0 is the undamped natural frequency |s|/2pi of the fitted pole pair
+(s = fs ln z), Q = |s| / (2 |Re s|).
 
   flagic ring out.raw --fs 1e6                      f0_hz, q
   flagic trim a.raw b.raw --codes 3 12 --target 4   q_code, q_predicted
