@@ -15,10 +15,12 @@ RH2 vout n3 {runit/(fcode + 1)}
 RH4 n3 e4 {runit/(fcode + 1)}
 RH3 n5 e3 {2*runit/(fcode + 1)}
 RH5 n5 e5 {2*runit/(fcode + 1)}
-* The DC point's start: every GIC node at VCM; a 1 TOhm shunt on every node gives the plates of
-* the bit groups that are off (held open) a DC path (it moves n3, n4, n5 by under 1 uV).
+* The DC point's start: every GIC node at VCM, and the logic states from the codes
+* (benches/held_logic.inc). The plates of the bit groups that are off (held open) reach DC only
+* through the configuration's rshunt (1e13 Ohm). itl1 = 5000: more Newton iterations before gmin
+* and source stepping, whose failure falls back to a transient op that can stop short of the DC
+* point (up to 300 mV off; doc/design-notes.md, "The held-clock DC point").
 .nodeset v(v1)={vcm} v(vout)={vcm} v(n3)={vcm} v(n4)={vcm} v(n5)={vcm} v(e3)={vcm} v(e4)={vcm}
 + v(e5)={vcm} v(o1)={vcm} v(o2)={vcm}
-.options rshunt=1e12
-.include benches/held_nodeset.inc
+.options itl1=5000
 .include benches/held_logic.inc
