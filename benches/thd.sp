@@ -1,7 +1,7 @@
 flagic thd: 500 mVpp at 20 kHz on VIN, band-pass, F = 7, Q code 16 (make thd; stretch row)
-* 150 us from the filter's own DC point; post: harmonics 2 to 5 by a DFT of the last two periods
-* (50 to 150 us, where no pole of the filter rings) against the fundamental, which is fitted as
-* the forced 20 kHz response beside the start-up's damped ringing at the poles (as in psrr).
+* 150 us from the filter's own DC point; post (flagic thd): harmonics 1 to 5 of 20 kHz fitted by
+* least squares beside the start-up transient's damped pair and a constant, on the once-a-clock
+* samples (a DFT of a window that holds the start-up reads the transient, not the distortion).
 .include cells/flagic.spice
 .include benches/fixture.inc
 .param vin_amp=0.25

@@ -3,18 +3,18 @@
 * ============================================================================================
 * One unit u = cap_cmim 5.7 x 5.7 um; an element of N units is one instance, m = N.
 .subckt flagic_caps CAT CAB CBT CBB XAN XAF XBN XBF CDT CET CDEB Q0 Q0B Q1 Q1B Q2 Q2B Q3 Q3B Q4 Q4B AVDD AVSS
-* CA (n4 to V2), CB (n5 to V1): 553u each, bottom plates on the outputs
-XCA CAT CAB cap_cmim w=5.7u l=5.7u m=553
-XCPCA CAB AVSS cparasitic c=221.2f
-XCB CBT CBB cap_cmim w=5.7u l=5.7u m=553
-XCPCB CBB AVSS cparasitic c=221.2f
+* CA (n4 to V2), CB (n5 to V1): 535u each, bottom plates on the outputs
+XCA CAT CAB cap_cmim w=5.7u l=5.7u m=535
+XCPCA CAB AVSS cparasitic c=214f
+XCB CBT CBB cap_cmim w=5.7u l=5.7u m=535
+XCPCB CBB AVSS cparasitic c=214f
 * CD (n3) and CE (n5) to VCM, equal: damp the half-clock pattern at n3, keep the notch
-XCD CDT CDEB cap_cmim w=5.7u l=5.7u m=20
-XCE CET CDEB cap_cmim w=5.7u l=5.7u m=20
-XCPCDE CDEB AVSS cparasitic c=16f
-* CXA: fixed part 54u
-XCXAF XAN XAF cap_cmim w=5.7u l=5.7u m=54
-XCPCXAF XAF AVSS cparasitic c=21.6f
+XCD CDT CDEB cap_cmim w=5.7u l=5.7u m=30
+XCE CET CDEB cap_cmim w=5.7u l=5.7u m=30
+XCPCDE CDEB AVSS cparasitic c=24f
+* CXA: fixed part 52u
+XCXAF XAN XAF cap_cmim w=5.7u l=5.7u m=52
+XCPCXAF XAF AVSS cparasitic c=20.8f
 * bit Q0: 1u, switched on the far side
 XCXA0 XAN XA0 cap_cmim w=5.7u l=5.7u
 XCPCXA0 XA0 AVSS cparasitic c=0.4f
@@ -40,9 +40,9 @@ XCXA4 XAN XA4 cap_cmim w=5.7u l=5.7u m=16
 XCPCXA4 XA4 AVSS cparasitic c=6.4f
 XNA4 XA4 Q4 XAF AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPA4 XA4 Q4B XAF AVDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* CXB: fixed part 54u
-XCXBF XBN XBF cap_cmim w=5.7u l=5.7u m=54
-XCPCXBF XBF AVSS cparasitic c=21.6f
+* CXB: fixed part 52u
+XCXBF XBN XBF cap_cmim w=5.7u l=5.7u m=52
+XCPCXBF XBF AVSS cparasitic c=20.8f
 * bit Q0: 1u, switched on the far side
 XCXB0 XBN XB0 cap_cmim w=5.7u l=5.7u
 XCPCXB0 XB0 AVSS cparasitic c=0.4f

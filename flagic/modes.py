@@ -4,7 +4,8 @@ For each record (band-pass, low-pass, high-pass, notch, in that order; suffixes 
 _notch), with the step found by flagic.step (v(vin) or --tstep) and its size from v(vin) or
 --vstep:
 
-    f0_hz, q        the ringing's poles from half a clock after the step (flagic.ring)
+    f0_hz, q        the ringing's poles from half a clock after the step (flagic.ring); the
+                    notch prints none: its small ringing is fitted with the band-pass poles
     dc_gain         (the level the ringing settles to - the level before) / step
     edge_gain       (the first fitted sample - the level before) / step
     alt_*           the patterns (flagic.pattern)
@@ -45,18 +46,34 @@ TABLE = {"bp": (0, 0), "lp": (1, 0), "hp": (0, 1), "notch": (1, 1)}   # (DC gain
 SHAPE_TOLERANCE = 0.25
 
 
-def one_mode(rec: Record, name: str, fs: float, tstep, vstep):
+def one_mode(rec: Record, name: str, fs: float, tstep, vstep, quiet: Record | None = None,
+             poles=None):
+    """The mode's figures; with its quiet twin, gains come from their difference (the start-up
+    ringing cancelled), the patterns from the record itself. With poles given (the band-pass
+    record's: every mode has the same denominator), the ringing is fitted with those poles and
+    the mode prints no poles of its own."""
     step, size = input_step(rec, fs, tstep, vstep)
     out = Figures()
     with blame(rec.path):
-        tk, xk = sample(rec.t, rec.x, fs)
+        if quiet is None:
+            tk, xk = sample(rec.t, rec.x, fs)
+        else:
+            tk, xk = clock_difference(rec, quiet, fs, rec.t[0], same_length=False)
+            check_pair(tk, xk, step.time, size, rec, quiet)
         fit = tk >= fit_start(step, fs) - TOLERANCE / fs
-        ring = fit_samples(tk[fit], xk[fit], fs)
         before = before_level(tk, xk, step.time, fs, rec.path)
-        dc = (ring.offset - before) / size
+        if poles is None:
+            ring = fit_samples(tk[fit], xk[fit], fs)
+            offset = ring.offset
+            out.add(f"f0_hz_{name}", ring.f0_hz, ".7g")
+            out.add(f"q_{name}", ring.q, ".6g")
+        else:
+            ring = poles
+            cols = [*pair_columns(tk[fit], ring.sigma, ring.omega_d, step.time),
+                    np.ones(fit.sum())]
+            offset = linear_fit(cols, xk[fit])[0][2]
+        dc = (offset - before) / size
         edge = (xk[fit][0] - before) / size
-        out.add(f"f0_hz_{name}", ring.f0_hz, ".7g")
-        out.add(f"q_{name}", ring.q, ".6g")
         out.add(f"dc_gain_{name}", dc, ".6g")
         out.add(f"edge_gain_{name}", edge, ".6g")
         out.extend(patterns(rec.t, rec.x, fs, step, f"_{name}"))
@@ -64,18 +81,15 @@ def one_mode(rec: Record, name: str, fs: float, tstep, vstep):
 
 
 def notch_depth(rec: Record, quiet: Record | None, ring, step, size, fs: float) -> float:
-    """20 log10 |H(j w0)| of the notch record; with its quiet twin, of their difference, whose
-    poles are then fitted again (the start-up cancelled)."""
+    """20 log10 |H(j w0)| of the notch record (with its quiet twin, of their difference), its
+    ringing fitted with the given poles."""
     if quiet is None:
         tk, xk = sample(rec.t, rec.x, fs)
     else:
         tk, xk = clock_difference(rec, quiet, fs, rec.t[0], same_length=False)
-        check_pair(tk, xk, step.time, size, rec, quiet)
     with blame(rec.path):
         before = before_level(tk, xk, step.time, fs, rec.path)
         fit = tk >= fit_start(step, fs) - TOLERANCE / fs
-        if quiet is not None:
-            ring = fit_samples(tk[fit], xk[fit], fs)
         cols = [*pair_columns(tk[fit], ring.sigma, ring.omega_d, step.time), np.ones(fit.sum())]
         (a_cos, b_sin, c), _ = linear_fit(cols, xk[fit])
         h = response_at_f0(a_cos, b_sin, c - before, ring.sigma, ring.omega_d, size, 1.0)
@@ -88,14 +102,19 @@ def modes(records: list[Record], fs: float, tstep: float | None = None,
         raise MeasureError(f"{len(records)} records for the {len(MODES)} modes")
     out = Figures()
     errors = 0
+    poles = None
     for rec, name in zip(records, MODES):
-        figs, gains, ring, step, size = one_mode(rec, name, fs, tstep, vstep)
+        twin = notch_quiet if name == "notch" else None
+        if name == "notch" and twin is not None:
+            with blame(twin.path):
+                vin_quiet(twin, fs)
+        figs, gains, ring, step, size = one_mode(rec, name, fs, tstep, vstep, twin,
+                                                 poles if name == "notch" else None)
+        if name == "bp":
+            poles = ring
         out.extend(figs)
         errors += sum(abs(g - want) > SHAPE_TOLERANCE for g, want in zip(gains, TABLE[name]))
         if name == "notch":
-            if notch_quiet is not None:
-                with blame(notch_quiet.path):
-                    vin_quiet(notch_quiet, fs)
             depth = notch_depth(rec, notch_quiet, ring, step, size, fs)
     out.add("notch_depth_db", depth, ".4g")
     out.add("mode_shape_errors", errors, ".0f")

@@ -34,8 +34,11 @@ def test_each_mode(records, measure):
     names = list(got)
     assert names[-2:] == ["notch_depth_db", "mode_shape_errors"]
     for mode, num in NUMS.items():
-        assert got[f"f0_hz_{mode}"] == pytest.approx(fr.F0, rel=1e-4)
-        assert got[f"q_{mode}"] == pytest.approx(fr.Q, rel=1e-4)
+        if mode == "notch":   # fitted with the band-pass poles: no poles of its own
+            assert f"f0_hz_{mode}" not in got and f"q_{mode}" not in got
+        else:
+            assert got[f"f0_hz_{mode}"] == pytest.approx(fr.F0, rel=1e-4)
+            assert got[f"q_{mode}"] == pytest.approx(fr.Q, rel=1e-4)
         dc, edge = expected_gains(num)
         assert got[f"dc_gain_{mode}"] == pytest.approx(dc, abs=1e-4)
         assert got[f"edge_gain_{mode}"] == pytest.approx(edge, abs=1e-4)
@@ -72,7 +75,10 @@ def test_start_up_ringing_and_the_quiet_notch_record(tmp_path, measure):
     got = ok(measure("modes", *recs, "--notch-quiet", quiet))
     assert got["notch_depth_db"] == pytest.approx(-46, abs=0.3)
     assert got["mode_shape_errors"] == 0
-    assert got["f0_hz_notch"] == alone["f0_hz_notch"]
+    # the notch's gains too come from the difference: the clean record's
+    (tmp_path / "clean").mkdir()
+    clean = ok(measure("modes", *fr.modes_records(tmp_path / "clean", notch_db=-46)))
+    assert got["dc_gain_notch"] == pytest.approx(clean["dc_gain_notch"], abs=2e-3)
 
 
 def test_switched_capacitor_notch(tmp_path, measure):
