@@ -192,6 +192,7 @@ foreach s 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.
   else
     set stop = 1
   end
+  destroy all
 end
 set swing_lo_v = 0
 set stop = 0
@@ -205,6 +206,7 @@ foreach s 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.
   else
     set stop = 1
   end
+  destroy all
 end
 alter vsh1 dc = 0
 

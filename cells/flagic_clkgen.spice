@@ -17,9 +17,9 @@ XP Y A AVDD AVDD sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 .subckt flagic_clkgen_dly A Y AVDD AVSS
 XN Y A AVSS AVSS sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP Y A AVDD AVDD sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* load 2u, bottom plate on AVSS
-XC Y AVSS cap_cmim w=5.7u l=5.7u m=2
-XCPC AVSS AVSS cparasitic c=0.8f
+* load 3u, bottom plate on AVSS
+XC Y AVSS cap_cmim w=5.7u l=5.7u m=3
+XCPC AVSS AVSS cparasitic c=1.2f
 .ends flagic_clkgen_dly
 * one gated phase line pair (P, PB); drivers on VSW
 .subckt flagic_clkgen_line PH F P PB AVDD VSW AVSS
@@ -35,10 +35,10 @@ XPI y x AVDD AVDD sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u p
 XNT xd AVDD x AVSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPT xd AVSS x AVDD sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * line drivers, equal for P and PB, swing AVSS to VSW
-XND1 P xd AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPD1 P xd VSW VSW sg13_hv_pmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XND2 PB y AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPD2 PB y VSW VSW sg13_hv_pmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XND1 P xd AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XPD1 P xd VSW VSW sg13_hv_pmos w=6u l=0.4u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XND2 PB y AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XPD2 PB y VSW VSW sg13_hv_pmos w=6u l=0.4u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 .ends flagic_clkgen_line
 .subckt flagic_clkgen CK F0 F0B F1 F1B F2 F2B K0P1 K0P1B K0P2 K0P2B K1P1 K1P1B K1P2 K1P2B K2P1 K2P1B K2P2 K2P2B K3P1 K3P1B K3P2 K3P2B AVDD VSW AVSS
 * F0B, F1B, F2B: unused (gating uses F)
