@@ -336,3 +336,27 @@ Every figure above outside its budget, with the crossing (tt, the reference, inc
 - startup `vsw_margin_min_v` = -0.426 at T3.0c (tt, 3.0 V, -40 C, passives typical): budget >= -0.4 V (the bench's forward-bias guide)
 - opamp: runs void at F3.0h, Sb3.3, S3.6h, T3.6h (settling transient stopped: timestep too small,
   the open-loop group's 1 GH / 1 F break), so no op-amp figure is measured at those crossings
+
+## After the table: what was changed, and what stays open
+
+- Clock line rise time and non-overlap: the line drivers widened three times (PMOS 6/0.4 um,
+  NMOS 2/0.45 um) and the delay stages' load from 2u to 3u (cells/flagic_clkgen.spice). Rerun of
+  the clkgen bench (`signoff sim` on the same scratch configuration) at the two worst crossings:
+  ff 3.6 V -40 C non-overlap 14.16 ns, rise 2.40 ns; ss bcs 3.3 V rise 3.87 ns, non-overlap
+  25.0 ns; at the locked tt 25.2 ns and 2.89 ns, fast 22.9 ns and 3.30 ns. Both budgets met at
+  those four; the other crossings were not rerun.
+- The op-amp bench's memory (10.5 GB a run): each `ac` of the swing search kept its plot. Fix:
+  `destroy all` after each; 0.42 GB at tt. Its settling transient still stops at four
+  crossings (ff 3.0 V 85 C, ss bcs 3.3 V, ss 3.6 V 85 C, tt 3.6 V 85 C) in the open-loop group's
+  1 GH / 1 F break; shorting the break's inductors for the transient (1 nH) made the tt run stop
+  as well, so it was left as it is: open (signoff/pending, bench-opamp-crossings).
+- The switch rail's AVDD rejection (28.2 to 29.9 dB against 30 dB) and its current (27.6 to
+  47.6 uA, 37.3 uA at tt, against 30 uA; the drivers of the drawn FBRs need about 15 uA, hence
+  the 6 x mirror) stay open (signoff/pending, vsw-rejection, vsw-current); psr, the row they
+  serve, reads 62 dB at tt.
+- The drawn FBR's conductance ratio falls with the code, 1.0804 at F = 0 to 1.0388 at F = 7 at
+  tt (4.0 %; 3.05 % for the half cell): fixed strays of each group's switches and wiring weigh
+  more against a smaller group. The schematic had equal steps within 0.01 %. This is design
+  review R4's case come back through the drawing: `make codes` (pending) must show f0 at
+  F = 0, 3, 7; the cure is strays in proportion to each group's units (the same switch and wire
+  layout per unit), not yet drawn.
