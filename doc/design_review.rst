@@ -1,26 +1,188 @@
-flagic: cases of the second review of the plan
-==============================================
+flagic: the project's review table
+==================================
 
-The cases of the second review (read from the plan, nothing simulated) that held for the plan,
-each in brief with the run that now shows it. The project's whole review table, with the first
-review's findings R1 to R9, is doc/design_review.rst.
+Each finding of the plan's design reviews (R1 to R15), the case of the second review of the
+plan, and each repair that the review of the first circuit asked for, with the test or run that
+shows it handled and that run's result. "Extracted" means the whole filter simulated with the
+drawn cells' extracted netlists (flagic_opamp, flagic_bias, flagic_fbr, flagic_fbrh) and the
+other blocks as schematics; every figure names its run. Runs named "sim" are
+``signoff sim signoff/flagic.toml BENCH --corner tt`` of the committed circuit of the line;
+"CI run" is the clean-clone ``.ci/run`` recorded in README.md.
 
-Case 1: the half-clock pattern at n3, looked for at the wrong frequency
-----------------------------------------------------------------------
+Design review of the plan
+-------------------------
 
-Held. n3 meets only FBR2 and FBR4, and an FBR passes no charge for a voltage that reverses every
-half clock, so such a pattern at V2 = n3 = n4 = n5 (with V1 = (1 + Cx/C) V2) is damped only by
-the stray capacitance at n3, and any difference between the two phases' injected charge keeps it
-going. It repeats every clock, so it sits at fclk (1 MHz), and the plan's benches looked at fclk/2
-on once-a-clock samples, where it reads as DC.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
 
-What was done: benches/post.py samples VOUT at the end of every half clock and filters the
-sequence with (-1 4 -6 4 -1)/16, which passes the pattern with gain 1 and a 20 kHz signal with a
-gain of about 2e-6 (alt_hc_mv); the fclk/2 pattern is still printed (alt_c2_mv). The project's
-rows hold alt_hc_mv to 0.5 mV in typical (tt) and in each mode at every corner (modes).
+   * - #
+     - finding
+     - test or run
+     - result
+   * - R1
+     - high-pass undamped half-clock mode
+     - CA and CB fixed in every mode (cells/flagic.spice); ``modes`` bench (benches/modes.py,
+       flagic modes): each mode's step response, gains against the mode table, half-clock and
+       fclk/2 patterns early and late; project rows alternation_bp, _lp, _hp, _notch
+     - extracted, sim at tt (C = 535u, CD = CE = 30u): mode_shape_errors 0; half-clock pattern
+       0.25 / 0.41 / 0.16 / 0.28 mV (band-pass, low-pass, high-pass, notch), fclk/2 under
+       0.003 mV; every corner in the CI run (README)
+   * - R2
+     - held-clock pm bench has no DC path
+     - benches/held.inc: bench resistors across each held FBR (5 MOhm a unit), the logic
+       states as nodesets, itl1 = 1000; pm prints dc_max_mv; project row pm_dc_point (50 mV)
+     - two causes found and each checked by removing it (doc/design-notes.md, "The held-clock
+       DC point"): a latch settling between its states (fixed by the logic nodesets) and the
+       fallback transient op stopping short (up to 464 mV, still seen in some cases: pending
+       pm_dc_point, pm-op-fallback)
+   * - R3
+     - phase margin worst at the smallest arrays
+     - pm (benches/pm.py): F in {0, 7} x Q in {0, 31} x four modes x both held phases, both
+       loops, 64 loops; pm_min_deg the worst, pm_unmeasured counted
+     - CI run, every corner (README)
+   * - R4
+     - F = 0 off: switches shared by the whole array
+     - own switches per bit group, phases gated per group; fbr block bench; drawn FBR row
+       (signoff/flagic_fbr.toml)
+     - schematic: G_eff flat over F within 0.01 %; drawn: 1.0804 at F = 0 to 1.0388 at F = 7
+       (4 %, doc/crossings.md): the case is back through the drawing's fixed strays; make codes
+       not built (pending make-codes)
+   * - R5
+     - f0 budget over 3 %
+     - C sized from the measured blocks: the drawn FBR (+2.9 % over the schematic) and the
+       extracted whole filter at tt; no GBW predistortion (doc/design-notes.md)
+     - C = 535u, Cx0 = 104u; extracted, sim at tt: f0 20025 Hz, Q 3.995 at code 16; every
+       corner and the mismatch samples in the CI run (README)
+   * - R6
+     - model on F(s) disagrees
+     - not yet: the model comes with the next issue (pending model, flagic:spec:model_f0)
+     - not yet
+   * - R7
+     - input overload in low-pass, high-pass, notch
+     - pin table's input ranges; opamp bench (A0 at VCM +/- 0.3 V, swing), thd bench (fit of
+       harmonics beside the start-up pair)
+     - opamp at the crossings (doc/crossings.md): A0 >= 80.7 dB, swing >= 1.3 V where the bench
+       ran; the overload steps at slow not run (pending review-r7-overload)
+   * - R8
+     - start-up row passes with a dead start-up
+     - startup bench from the zero state; bias row (signoff/flagic_bias.toml) with the
+       start-up branch through bench replicas; planted fault tests/faults/bias_no_startup.patch
+       (MS left out of schematic and layout), [[fault]] on bias_startup
+     - bias starts within the ramp at every corner (t_start_us 0); the fault run reads
+       30.02 us (tt, a copy of the project with the patch): caught; in the CI run at every
+       corner
+   * - R9
+     - CI too long
+     - ringing records 85 to 65 us (f0 within 0.02 %, Q 0.17 % of the longer record at tt),
+       KLU, records of one bench side by side, pm one run a mode; .ci/run prints each bench
+       run's wall time
+     - CI run time in README (pending ci-time while over 45 minutes)
 
-Measured (schematic, the first whole run of .ci/run): 0.096 mV at tt in band-pass (0.14 to
-0.66 mV over five mismatch samples), 0.068 mV in notch, but 0.96 mV in low-pass and 1.05 mV in high-pass, over
-the limit. So the case is fixed in the benches and still open in the circuit for low-pass and
-high-pass: the rows stand in signoff/pending. The next attempt is the review's suggestion, a
-small fixed capacitor from n3 to VCM with its effect on Q taken into Cx0.
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - case
+     - finding
+     - test or run
+     - result
+   * - 1
+     - the undamped half-clock pattern at n3, looked for at the wrong frequency
+     - flagic pattern (half-clock samples through (-1 4 -6 4 -1)/16); rows alternation_typical
+       (tt, now over the five mismatch samples) and alternation_bp/_lp/_hp/_notch (every
+       corner); CD and CE (30u each) from n3 and n5 to VCM
+     - low-pass 0.96 mV and high-pass 1.05 mV on the first circuit; with CD = CE = 6u 0.63 /
+       0.65 mV (schematic), 20u 0.24 / 0.25 mV (schematic), then the drawn FBRs' unequal plate
+       strays raised it (0.56 mV low-pass, extracted, 20u); 30u: 0.41 / 0.16 mV (extracted, sim
+       at tt); corners and samples in the CI run
+
+Review of the changes after the first circuit
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - #
+     - finding
+     - test or run
+     - result
+   * - R10
+     - psr 28 dB: the input pairs' gate-to-well capacitance; the switches' gate level
+     - input pairs in own n-wells on TAIL; switch rail flagic_vsw for the phase-line drivers
+       and the switch n-wells; psrr bench; op-amp row bench of the drawn op-amp
+     - psr 61.99 dB at tt (first repaired circuit, op-amp drawn, sim); every corner, all
+       drawn cells extracted, in the CI run
+   * - R11
+     - with switch gates at VSW the charge balance and the FBR's conductance move
+     - fbr bench and the drawn FBR row at every corner; C resized from the extracted filter
+     - drawn G_eff 1.0333 to 1.0427 over the corners (row band 1.028 to 1.049); patterns above
+   * - R12
+     - a capacitor at n3 alone fills the notch
+     - equal CD and CE; modes prints notch_depth_db from the notch record minus its quiet
+       twin, fitted with the band-pass poles
+     - -23.2 dB at tt (extracted, sim), not the -46 dB of the symbolic check: open (pending
+       notch-depth); the cause is not found yet (candidates: unequal drawn strays on n3 and
+       n5, the half FBR 0.36 % above half the full one)
+   * - R13
+     - VSW low at power-up forward-biases switch wells
+     - rail referenced to VCM by a follower in its own well; pull-up from AVDD released by the
+       bias's RUN flag; startup prints vsw_margin_min_v
+     - -0.40 V at tt, at AVDD 0.85 V (below the pull-up's threshold), -0.46 V worst at the
+       crossings; the rail leads from AVDD = 1 V on (doc/design-notes.md)
+   * - R14
+     - records that differ in more than the quantity measured
+     - psrr: step, ripple and quiet records; flagic psr (difference, poles from the step minus
+       quiet); thd: harmonics fitted beside the damped pair; tests of known answer
+     - tests: psr within 0.03 dB of planted gains; thd of an ideal biquad -155.9 dBc, planted
+       -60 dBc reads -60.0; the 40 mV linearity run not made yet (pending psr-linearity)
+   * - R15
+     - CI over its budget
+     - as R9
+     - as R9
+
+Repairs asked by the review of the first circuit
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 65
+
+   * - item
+     - repair
+     - test or run and result
+   * - 1
+     - supply rejection
+     - as R10; the design notes' first-attempt analysis corrected ("Supply rejection")
+   * - 2
+     - psr record pair with VIN quiet
+     - benches/psrr.py and flagic psr (R14)
+   * - 3
+     - THD measurement
+     - flagic thd; -67.0 dBc on a tt schematic record where the old DFT read -31.2; the
+       circuit's figure at tt in the CI run (stretch row)
+   * - 4
+     - measurements as product code
+     - flagic pattern, psr, psr-scale, thd, modes; 145 tests (tests/)
+   * - 5
+     - briefs out, one document folder
+     - docs/ removed; this file is the review table
+   * - 6
+     - alternation over the samples; low-pass and high-pass under 0.5 mV
+     - second review case 1
+   * - 7
+     - pm: every loop measured, no fallback op, CI time
+     - R2, R3; fallbacks remain (pending pm-op-fallback)
+   * - 8
+     - slow_hot stop at 25.5585 us
+     - the repaired circuit's band-pass record at slow_hot ran to its end (sim of typical at
+       slow_hot, schematic: f0 19819 Hz, Q 4.015); the cause of the first stop was not found,
+       and the stop did not come back in the runs since; every slow_hot record in the CI run
+   * - 9
+     - style
+     - every source file has one ruled banner; labels beside the devices; sizes' reasons in
+       doc/design-notes.md ("Sizes and their reasons, by block")

@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main(raw, caption):
     t, x = read_vector(raw, "v(vout)")
-    ring = fit_record(t, x, 1e6, start=5.5e-6)
+    ring = fit_record(t, x, 1e6)
     tk = np.arange(1, int(t[-1] * 1e6)) * 1e-6 + 0.45e-6
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.6))
     ax[0].plot(t * 1e6, x, lw=0.6, label="VOUT")
