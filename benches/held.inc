@@ -19,7 +19,7 @@ RH5 n5 e5 {2*runit/(fcode + 1)}
 * (below). The plates of the bit groups that are off (held open) reach DC only
 * through the configuration's rshunt (1e13 Ohm). itl1 = 1000: more Newton iterations before gmin
 * and source stepping, whose failure falls back to a transient op that can stop short of the DC
-* point (up to 300 mV off; doc/design-notes.md, "The held-clock DC point").
+* point (up to 460 mV off; doc/design-notes.md, "The held-clock DC point").
 .nodeset v(v1)={vcm} v(vout)={vcm} v(n3)={vcm} v(n4)={vcm} v(n5)={vcm} v(e3)={vcm} v(e4)={vcm}
 + v(e5)={vcm} v(o1)={vcm} v(o2)={vcm}
 .options itl1=1000
