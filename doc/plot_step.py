@@ -11,16 +11,18 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from flagic.rawfile import read_vector
+from flagic.rawfile import read_record
 from flagic.ring import fit_record
+from flagic.step import find_step, fit_start
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main(raw, caption):
-    t, x = read_vector(raw, "v(vout)")
-    ring = fit_record(t, x, 1e6)
+    rec = read_record(raw)
+    t, x = rec.t, rec.x
+    ring = fit_record(t, x, 1e6, start=fit_start(find_step(t, x, 1e6, rec.vin), 1e6))
     tk = np.arange(1, int(t[-1] * 1e6)) * 1e-6 + 0.45e-6
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.6))
     ax[0].plot(t * 1e6, x, lw=0.6, label="VOUT")
