@@ -50,8 +50,10 @@ def one_mode(rec: Record, name: str, fs: float, tstep, vstep, quiet: Record | No
              poles=None):
     """The mode's figures; with its quiet twin, gains come from their difference (the start-up
     ringing cancelled), the patterns from the record itself. With poles given (the band-pass
-    record's: every mode has the same denominator), the ringing is fitted with those poles and
-    the mode prints no poles of its own."""
+    record's: every mode has the same denominator), the ringing is fitted with those poles, the
+    mode prints no poles of its own, and the fit also gives the notch's response at f0 (depth,
+    None otherwise): for N(s) = s^2 + a s + b over D(s), b comes from the level and a from the
+    ringing (flagic.fit.response_at_f0, high-frequency gain 1)."""
     step, size = input_step(rec, fs, tstep, vstep)
     out = Figures()
     with blame(rec.path):
@@ -62,6 +64,7 @@ def one_mode(rec: Record, name: str, fs: float, tstep, vstep, quiet: Record | No
             check_pair(tk, xk, step.time, size, rec, quiet)
         fit = tk >= fit_start(step, fs) - TOLERANCE / fs
         before = before_level(tk, xk, step.time, fs, rec.path)
+        depth = None
         if poles is None:
             ring = fit_samples(tk[fit], xk[fit], fs)
             offset = ring.offset
@@ -71,29 +74,15 @@ def one_mode(rec: Record, name: str, fs: float, tstep, vstep, quiet: Record | No
             ring = poles
             cols = [*pair_columns(tk[fit], ring.sigma, ring.omega_d, step.time),
                     np.ones(fit.sum())]
-            offset = linear_fit(cols, xk[fit])[0][2]
+            (a_cos, b_sin, offset), _ = linear_fit(cols, xk[fit])
+            h = response_at_f0(a_cos, b_sin, offset - before, ring.sigma, ring.omega_d, size, 1.0)
+            depth = db(abs(h), "the notch's response at f0")
         dc = (offset - before) / size
         edge = (xk[fit][0] - before) / size
         out.add(f"dc_gain_{name}", dc, ".6g")
         out.add(f"edge_gain_{name}", edge, ".6g")
         out.extend(patterns(rec.t, rec.x, fs, step, f"_{name}"))
-    return out, (dc, edge), ring, step, size
-
-
-def notch_depth(rec: Record, quiet: Record | None, ring, step, size, fs: float) -> float:
-    """20 log10 |H(j w0)| of the notch record (with its quiet twin, of their difference), its
-    ringing fitted with the given poles."""
-    if quiet is None:
-        tk, xk = sample(rec.t, rec.x, fs)
-    else:
-        tk, xk = clock_difference(rec, quiet, fs, rec.t[0], same_length=False)
-    with blame(rec.path):
-        before = before_level(tk, xk, step.time, fs, rec.path)
-        fit = tk >= fit_start(step, fs) - TOLERANCE / fs
-        cols = [*pair_columns(tk[fit], ring.sigma, ring.omega_d, step.time), np.ones(fit.sum())]
-        (a_cos, b_sin, c), _ = linear_fit(cols, xk[fit])
-        h = response_at_f0(a_cos, b_sin, c - before, ring.sigma, ring.omega_d, size, 1.0)
-        return db(abs(h), "the notch's response at f0")
+    return out, (dc, edge), ring, depth
 
 
 def modes(records: list[Record], fs: float, tstep: float | None = None,
@@ -108,14 +97,12 @@ def modes(records: list[Record], fs: float, tstep: float | None = None,
         if name == "notch" and twin is not None:
             with blame(twin.path):
                 vin_quiet(twin, fs)
-        figs, gains, ring, step, size = one_mode(rec, name, fs, tstep, vstep, twin,
-                                                 poles if name == "notch" else None)
+        figs, gains, ring, depth = one_mode(rec, name, fs, tstep, vstep, twin,
+                                            poles if name == "notch" else None)
         if name == "bp":
             poles = ring
         out.extend(figs)
         errors += sum(abs(g - want) > SHAPE_TOLERANCE for g, want in zip(gains, TABLE[name]))
-        if name == "notch":
-            depth = notch_depth(rec, notch_quiet, ring, step, size, fs)
     out.add("notch_depth_db", depth, ".4g")
     out.add("mode_shape_errors", errors, ".0f")
     return out
