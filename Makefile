@@ -5,6 +5,7 @@
 #   make thd | noise | pm | psrr | idd | modes | startup
 #                          one bench of signoff/flagic.toml at CORNER (default tt)
 #   make layout lvs pex    draw the core in Magic (layout/*.tcl), check DRC and LVS, extract
+#                          (build/pex: the whole-filter benches' netlists, fingers merged)
 #                          and re-run each drawn block's row (signoff/<cell>.toml)
 #   make test              the tool's tests (pytest), then `signoff run` on every configuration
 #
@@ -18,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = signoff sim signoff/flagic.toml
 
 .PHONY: setup typical trim thd noise pm psrr idd modes startup pytest signoff test clean
-.PHONY: layout layout-png lvs pex
+.PHONY: layout layout-png lvs pex pex-netlists
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/flagic_*.tcl))
@@ -57,11 +58,21 @@ layout-png: layout
 lvs: layout
 	for c in $(LAYOUT_CELLS); do signoff run signoff/$$c.toml --only drc,lvs || exit 1; done
 
-pex: layout
+pex: layout pex-netlists
 	for c in $(LAYOUT_CELLS); do signoff run signoff/$$c.toml --only pex,spec || exit 1; done
 
+# The whole-filter benches' netlists of the drawn cells (signoff/flagic.toml, key extracted):
+# signoff's own extraction of each drawn cell with the parallel fingers of each device merged
+# (flagic.fingers): the same circuit and capacitances, 2.5 times fewer MOS instances.
+pex-netlists: $(LAYOUT_CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds signoff/%.toml flagic/fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m flagic.fingers build/extracted/$*.spice $@
+
 # Each configuration in signoff/, whole; its wall time is printed. SIGNOFF FAIL or ERROR fails.
-signoff: build/.setup layout
+signoff: build/.setup layout pex-netlists
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \

@@ -372,6 +372,13 @@ riser 63.5 $ypb 30.0 [list $ypb]
 stack 63.5 30.0 3 6
 rect metal6 62.5 29.0 70.0 31.0
 
+# ---- inner nets named as in the schematic ----------------------------------------------------------
+net_label PB metal2 [strip_x $m2a 2] [expr {$yc - 1.2}]
+net_label NS metal2 [strip_x $m2a 0] [expr {$yc + 1.2}]
+net_label NB metal2 [strip_x $mir 2] [expr {$yp + 0.8}]
+net_label X metal2 [strip_x $mnx 2] [expr {$ys - 1.2}]
+net_label XA metal1 [strip_x $mpx 1] $yp
+
 # ---- ports, in the order of the .subckt: IB1 IB2 IB3 RUN AVDD AVSS ----------------------------
 port_label IB1 metal3 [expr {$xib1 - 0.25}] 0.3 [expr {$xib1 + 0.25}] 1.0
 port_label IB2 metal3 [expr {$xib2 - 0.25}] 0.3 [expr {$xib2 + 0.25}] 1.0

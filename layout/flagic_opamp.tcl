@@ -258,6 +258,12 @@ via via2 42.5 12.22 0.20 0.10
 stack 42.5 12.22 3 6
 rect metal6 41.5 11.2 47.5 13.2
 
+# ---- inner nets named as in the schematic ----------------------------------------------------------
+net_label TAIL metal2 [strip_x $pair 0] [expr {$py + 3.0}]
+net_label N0 metal2 [strip_x $pair 0] $py
+net_label N1 metal2 [strip_x $pair 0] [expr {$py - 3.0}]
+net_label NZ metal6 44.5 12.2
+
 # ---- ports, in the order of the .subckt: INP INN OUT IB AVDD AVSS ------------------------------
 port_label INP metal2 0.5 [expr {$py - 7.1}] 1.5 [expr {$py - 6.6}]
 port_label INN metal2 0.5 [expr {$py + 6.6}] 1.5 [expr {$py + 7.1}]

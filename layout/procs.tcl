@@ -77,6 +77,12 @@ proc riser {x y0 y1 ys} {
     foreach y $ys { via via2 $x $y 0.15 0.10 }
 }
 
+# A point label naming an inner net (no port): the extracted netlist keeps the schematic's name.
+proc net_label {name layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     label $name c $layer
