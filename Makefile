@@ -2,7 +2,7 @@
 #
 #   make typical           the whole filter at typical, band-pass, 20 kHz, Q = 4: prints f0 and Q
 #   make trim CORNER=slow  production trim at a corner's process, 3.3 V, 27 C, then the verify run
-#   make thd | noise | pm | psrr | idd | modes | startup
+#   make thd | noise | pm | psrr | idd | startup
 #                          one bench of signoff/flagic.toml at CORNER (default tt)
 #   make layout lvs pex    draw the core in Magic (layout/*.tcl), check DRC and LVS, extract
 #                          (build/pex: the whole-filter benches' netlists, fingers merged)
@@ -18,7 +18,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = signoff sim signoff/flagic.toml
 
-.PHONY: setup typical trim thd noise pm psrr idd modes startup pytest signoff test clean
+.PHONY: setup typical trim thd noise pm psrr idd startup pytest signoff test clean
 .PHONY: layout layout-png lvs pex pex-netlists
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -39,7 +39,7 @@ typical: build/.setup
 trim: build/.setup
 	$(SIM) trim --corner $(CORNER) --samples 0
 
-thd noise pm psrr idd modes startup: build/.setup
+thd noise pm psrr idd startup: build/.setup
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
 pytest: build/.setup

@@ -19,5 +19,5 @@ XM7  OUT IB AVDD AVDD sg13_hv_pmos w=120u l=2u ng=24 ad=22.8p as=24.3p pd=129.1u
 * RZ: nulling resistor, several times 1/gm6
 XRZ  N1 NZ AVSS rppd w=1u l=15u
 * CC: Miller capacitor, bottom plate on OUT
-XCC  NZ OUT cap_cmim w=40u l=40u
+XCC  NZ OUT cap_cmim w=48.4u l=40u
 .ends flagic_opamp

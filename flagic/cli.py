@@ -20,7 +20,7 @@ clock rises at t = 0 and phase 1 runs while it is high; once-a-clock samples are
 of phase 1, t = k/fs + 0.45/fs, half-clock samples at the ends of both phases (also + 0.95/fs).
 The step's time comes from --tstep, else from v(vin) when the record holds it (ring and trim,
 which need only the fit's start, fall back on the largest jump of VOUT's samples); fits start
-half a clock after it. f0 is the undamped natural frequency |s|/2pi of the fitted pole pair
+2.5 clocks after it (its first two samples are not yet the poles' ringing alone). f0 is the undamped natural frequency |s|/2pi of the fitted pole pair
 (s = fs ln z), Q = |s| / (2 |Re s|).
 
   flagic ring out.raw --fs 1e6                      f0_hz, q
@@ -63,7 +63,7 @@ def _ring_options(p: argparse.ArgumentParser) -> None:
     p.add_argument("--t0", type=float, default=None,
                    help="time of the first sample, s (default 0.45/fs: the end of phase 1)")
     p.add_argument("--start", type=float, default=None,
-                   help="fit only samples at or after this time, s (default: half a clock "
+                   help="fit only samples at or after this time, s (default: 2.5 clocks "
                         "after the step)")
 
 

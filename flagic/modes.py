@@ -4,10 +4,10 @@ For each record (band-pass, low-pass, high-pass, notch, in that order; suffixes 
 _notch), with the step found by flagic.step (v(vin) or --tstep) and its size from v(vin) or
 --vstep:
 
-    f0_hz, q        the ringing's poles from half a clock after the step (flagic.ring); the
+    f0_hz, q        the ringing's poles from 2.5 clocks after the step (flagic.ring); the
                     notch prints none: its small ringing is fitted with the band-pass poles
     dc_gain         (the level the ringing settles to - the level before) / step
-    edge_gain       (the first fitted sample - the level before) / step
+    edge_gain       (the first sample after the step - the level before) / step
     alt_*           the patterns (flagic.pattern)
 
 The level before is the mean of the once-a-clock samples in the three clocks before the step.
@@ -39,7 +39,7 @@ from .measure import (Figures, MeasureError, before_level, blame, check_pair, cl
 from .pattern import patterns
 from .rawfile import Record
 from .ring import fit_samples
-from .step import fit_start
+from .step import edge_time, fit_start
 
 MODES = ("bp", "lp", "hp", "notch")
 TABLE = {"bp": (0, 0), "lp": (1, 0), "hp": (0, 1), "notch": (1, 1)}   # (DC gain, edge gain)
@@ -78,7 +78,7 @@ def one_mode(rec: Record, name: str, fs: float, tstep, vstep, quiet: Record | No
             h = response_at_f0(a_cos, b_sin, offset - before, ring.sigma, ring.omega_d, size, 1.0)
             depth = db(abs(h), "the notch's response at f0")
         dc = (offset - before) / size
-        edge = (xk[fit][0] - before) / size
+        edge = (xk[tk >= edge_time(step, fs) - TOLERANCE / fs][0] - before) / size
         out.add(f"dc_gain_{name}", dc, ".6g")
         out.add(f"edge_gain_{name}", edge, ".6g")
         out.extend(patterns(rec.t, rec.x, fs, step, f"_{name}"))

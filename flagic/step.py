@@ -15,7 +15,8 @@ In order of precedence:
    the ringing's steepest slope can outrun the first jump), so the measurements whose windows or
    gains hang on the step's time take it from 1 or 2 only (flagic.measure.step_of).
 
-Every fit of the ringing starts half a clock after the step's time (`fit_start`).
+Every fit of the ringing starts two and a half clocks after the step's time (`fit_start`);
+the step's edge is its first sample, half a clock after it (`edge_time`).
 """
 
 from __future__ import annotations
@@ -28,7 +29,8 @@ from .clock import sample
 
 MIN_STEP = 1e-3        # V: a smaller change of v(vin) is not a step
 MIN_RATIO = 10.0       # the step against the largest other change between clock samples
-FIT_DELAY = 0.5        # clock periods from the step's time to the first fitted instant
+FIT_DELAY = 2.5        # clock periods from the step's time to the first fitted instant
+EDGE_DELAY = 0.5       # clock periods from the step's time to its first sample (the edge)
 
 
 class StepError(Exception):
@@ -43,8 +45,18 @@ class Step:
 
 
 def fit_start(step: Step, fs: float) -> float:
-    """The first instant a fit of the step's ringing may use: half a clock after the step."""
+    """The first instant a fit of the step's ringing may use: two and a half clocks after the
+    step. The filter's first two samples after the step are not yet its poles' ringing alone: on
+    the typical record (tt, extracted) the first one sits 0.48 mV off a fit of the pole pair, and
+    a fit that holds it drifts with the record's length (Q +1.2 % from 65 to 55 us); from the
+    third sample on, the misfit falls 30-fold and f0 and Q hold within 0.01 % and 0.1 % from 65
+    down to 45 us (doc/design-notes.md, "CI time")."""
     return step.time + FIT_DELAY / fs
+
+
+def edge_time(step: Step, fs: float) -> float:
+    """The instant of the step's first sample, half a clock after it (the edge gain's)."""
+    return step.time + EDGE_DELAY / fs
 
 
 def find_step(t: np.ndarray, x: np.ndarray, fs: float, vin: np.ndarray | None = None,

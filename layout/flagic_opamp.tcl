@@ -12,7 +12,7 @@
 #                   a dummy at each end, in an n-well of its own tied to TAIL (design review R10)
 #                   MIRROR: M3/M4, 2 x 4 fingers of 5u/2u, drain strips ABBA, end dummies
 #                   M6: 16 fingers of 10u/0.5u
-#   right           RZ (rppd 1u x 15u) and CC (cap_cmim 40u x 40u, bottom plate on OUT)
+#   right           RZ (rppd 1u x 15u) and CC (cap_cmim 48.4u x 40u, bottom plate on OUT)
 # Wiring: Metal1 is the generators' own; Metal2 tracks run along each row over its fingers with a
 # Via1 on each strip of the track's net; Metal3 joins the rows; Metal4 and Metal5 only reach the
 # capacitor's bottom plate; TopMetal1 (Magic's metal6) joins RZ to the capacitor's top plate.
@@ -127,9 +127,9 @@ property MASKHINTS_EXTBLOCK [format "%d %d %d %d" [expr {round((42.5 - 0.68) * 2
     [expr {round((20.0 - 8.11) * 200)}] [expr {round((42.5 + 0.68) * 200)}] \
     [expr {round((20.0 + 8.11) * 200)}]]
 units microns
-# CC: cap_cmim 40u x 40u (the generator's 30 um limit raised: the deck allows 5625 um2),
-# centre (66, 20.6); Metal5 bottom plate 41.2 um square.
-gen cap_cmim CC 66.0 20.6 w 40 l 40 wmax 40 lmax 40
+# CC: cap_cmim 48.4u x 40u (the generator's 30 um limit raised: the deck allows 5625 um2),
+# centre (70.2, 20.6); Metal5 bottom plate 49.6 x 41.2 um, its left edge at x = 45.4.
+gen cap_cmim CC 70.2 20.6 w 48.4 l 40 wmax 48.4 lmax 40
 
 # ---- bias row: MB, M5, M7 -----------------------------------------------------------------
 # Strips 0..34: even strips 2..32 are the 16 drain strips, odd strips and the end strips AVDD.
@@ -242,7 +242,7 @@ riser 24.0 [expr {$py - 3.0}] $ybar [list [expr {$py - 3.0}] $my $ybar]
 # AVSS: mirror AVSS track to M6's AVSS track.
 riser 14.0 [expr {$my - 1.2}] [expr {$y6 - 2.0}] [list [expr {$my - 1.2}] [expr {$y6 - 2.0}]]
 
-# ---- OUT to the capacitor's bottom plate (Metal5, x 45.4..86.6, y 0..41.2) --------------------
+# ---- OUT to the capacitor's bottom plate (Metal5, x 45.4..95.0, y 0..41.2) --------------------
 # From the bias row's OUT track: Metal3 down at x = 80 to a Metal5 tab above the plate.
 riser 80.0 [expr {$by - 1.2}] 42.2 [list [expr {$by - 1.2}]]
 rect metal5 79.4 41.0 80.6 42.8

@@ -103,3 +103,20 @@ def test_ngspice_rlc_within_0p5_percent(tmp_path, flagic, ascii):
     got = figures(out)
     assert got["f0_hz"] == pytest.approx(f0, rel=5e-3)
     assert got["q"] == pytest.approx(q, rel=5e-3)
+
+
+def test_fast_transient_after_the_step_is_not_fitted(tmp_path, flagic):
+    # The filter's first samples after the step carry more than the poles' ringing (on the
+    # extracted tt record the first sits 0.48 mV off): a fast real pole of 0.4 us and 1 mV here,
+    # under 1 uV by the fit's start 2.5 clocks after the step. A 45 us record must give f0 and Q
+    # within 0.05 %, as a clean one does (a fit from the first sample read Q 4 % high on tt).
+    f0, q, t_step = 20e3, 4.0, 5e-6
+    t = mk.time_grid(45e-6)
+    x = mk.damped_step(t, f0, q, amplitude=0.05, t_step=t_step)
+    x = x + np.where(t >= t_step, 1e-3 * np.exp(-(t - t_step) / 0.4e-6), 0.0)
+    path = mk.write_raw(tmp_path / "fast.raw", t, {"v(vout)": x}, True)
+    rc, out, err = flagic("ring", path, "--fs", "1e6", "--tstep", str(t_step))
+    assert rc == 0, err
+    got = figures(out)
+    assert got["f0_hz"] == pytest.approx(f0, rel=5e-4)
+    assert got["q"] == pytest.approx(q, rel=5e-4)

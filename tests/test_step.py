@@ -21,7 +21,7 @@ def test_step_time_from_vin(tmp_path, t_step):
     # the 2 ns edge's middle, within the record's 5 to 15 ns time steps
     assert step.time == pytest.approx(t_step + 1e-9, abs=1e-8)
     assert step.amplitude == pytest.approx(0.1, rel=1e-9)
-    assert fit_start(step, 1e6) == pytest.approx(step.time + 0.5e-6, abs=1e-15)
+    assert fit_start(step, 1e6) == pytest.approx(step.time + 2.5e-6, abs=1e-15)
 
 
 def test_negative_step_size(tmp_path):
@@ -44,7 +44,7 @@ def test_fallback_is_the_first_sample_after_the_largest_jump(tmp_path):
     step = find_step(t, x, 1e6)
     assert step.source.startswith("largest jump")
     assert step.time == pytest.approx(5.95e-6, abs=1e-12)
-    assert fit_start(step, 1e6) == pytest.approx(6.45e-6, abs=1e-12)
+    assert fit_start(step, 1e6) == pytest.approx(8.45e-6, abs=1e-12)
 
 
 def test_ring_uses_the_step_in_vin(tmp_path, measure):
