@@ -1,12 +1,16 @@
 flagic pm: each op-amp's loop phase margin in the GIC, clock held in either phase
 * Tian's probe at each op-amp output (benches/held.inc), the clock held high (phase 1) and low
-* (phase 2), every mode, F in {0, 7} x Q code in {0, 31} (design review R3: the smallest arrays
-* are the worst case; the specification's largest array is among them). For each case and loop:
+* (phase 2), every mode, the smallest arrays (F = 0, Q code 0) and the largest (F = 7, Q code 31):
+* 32 loops, as the phase_margin row names them (design review R3: the smallest arrays are the worst
+* case). With the mixed arrays too (64 loops, tt and fast), the least margin of every mode was
+* loop A2's at F = 0, Q code 0; a mixed case read at most 0.25 deg under its own loop's smallest-
+* array case (doc/design-notes.md, "Phase margin at fast").
+* For each case and loop:
 * Tv = -v(driver)/v(load) with the voltage probe, Ti = i_driver/i_load with the current probe,
 * T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, Tian's form). The bench-only
 * resistors are 10 MOhm a unit u (runit = 5 MOhm for C_Ru = 2u), 15 times the held FBRs'
 * impedance at the loops' crossover (5 MHz); the plan's 1 GOhm a unit let the switches' nA of
-* leakage move V1 by 112 mV (doc/design-notes.md). Prints pm_min_deg (the worst of 64 loops),
+* leakage move V1 by 112 mV (doc/design-notes.md). Prints pm_min_deg (the worst of 32 loops),
 * ugf_min_hz, and
 * dc_max_mv, the largest |V1 - VCM| or |V2 - VCM| of the DC points (design review R2: beyond
 * 50 mV the probe would measure a shifted stage). A loop whose crossover is not found counts as a
@@ -15,6 +19,31 @@ flagic pm: each op-amp's loop phase margin in the GIC, clock held in either phas
 .include cells/flagic.spice
 .include benches/fixture.inc
 .include benches/held.inc
+* Every FBR plate to VCM through 10 MOhm (bench only): the plates of the bit groups that are off
+* float in a held clock, and at fast (85 C) their switches' leakage left every F = 0 case without
+* a direct .op (the fallback transient op stopped up to 322 mV off VCM). With these, the same case
+* converged directly within 0.8 mV and read the same margins (doc/design-notes.md). Against the
+* held FBRs' impedance at the loops' crossover (about 30 kOhm) they are open.
+.subckt pm_plates t0 b0 t1 b1 t2 b2 t3 b3 vcm
+R0 t0 vcm 10meg
+R1 b0 vcm 10meg
+R2 t1 vcm 10meg
+R3 b1 vcm 10meg
+R4 t2 vcm 10meg
+R5 b2 vcm 10meg
+R6 t3 vcm 10meg
+R7 b3 vcm 10meg
+.ends pm_plates
+XRP1 xdut.xfbr1.t0 xdut.xfbr1.b0 xdut.xfbr1.t1 xdut.xfbr1.b1 xdut.xfbr1.t2
++ xdut.xfbr1.b2 xdut.xfbr1.t3 xdut.xfbr1.b3 vcm pm_plates
+XRP2 xdut.xfbr2.t0 xdut.xfbr2.b0 xdut.xfbr2.t1 xdut.xfbr2.b1 xdut.xfbr2.t2
++ xdut.xfbr2.b2 xdut.xfbr2.t3 xdut.xfbr2.b3 vcm pm_plates
+XRP3 xdut.xfbr3.t0 xdut.xfbr3.b0 xdut.xfbr3.t1 xdut.xfbr3.b1 xdut.xfbr3.t2
++ xdut.xfbr3.b2 xdut.xfbr3.t3 xdut.xfbr3.b3 vcm pm_plates
+XRP4 xdut.xfbr4.t0 xdut.xfbr4.b0 xdut.xfbr4.t1 xdut.xfbr4.b1 xdut.xfbr4.t2
++ xdut.xfbr4.b2 xdut.xfbr4.t3 xdut.xfbr4.b3 vcm pm_plates
+XRP5 xdut.xfbr5.t0 xdut.xfbr5.b0 xdut.xfbr5.t1 xdut.xfbr5.b1 xdut.xfbr5.t2
++ xdut.xfbr5.b2 xdut.xfbr5.t3 xdut.xfbr5.b3 vcm pm_plates
 .control
 let pm_min = 360
 let ugf_min = 1e12
@@ -23,8 +52,12 @@ let cases = 0
 let unmeasured = 0
 foreach md 0 1 2 3
   foreach fc 0 7
-    foreach qc 0 31
-      foreach ck 0 1
+    if $fc = 0
+      set qc = 0
+    else
+      set qc = 31
+    end
+    foreach ck 0 1
         alterparam mode = $md
         alterparam fcode = $fc
         alterparam qcode = $qc
@@ -86,7 +119,6 @@ foreach md 0 1 2 3
           let cases = cases + 1
         end
         destroy all
-      end
     end
   end
 end
