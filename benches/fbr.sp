@@ -57,11 +57,12 @@ RF1B f1bs f1b 1k
 RF2B f2bs f2b 1k
 XCLK ck f0 f0b f1 f1b f2 f2b k0p1 k0p1b k0p2 k0p2b k1p1 k1p1b k1p2 k1p2b k2p1 k2p1b k2p2 k2p2b
 + k3p1 k3p1b k3p2 k3p2b avdd vsw 0 flagic_clkgen
-* the switch rail: VCM + 1.0 V through 100 Ohm with 25 pF, the level flagic_vsw holds within
-* 30 mV at every corner (vsw bench); a bench source, since these transients start from .ic (uic)
+* the switch rail: VCM + 1.0 V through 100 Ohm with 50 pF, the level flagic_vsw holds within
+* about 85 mV at every corner (vsw bench: VCM + 1.035 to 1.084 V); a bench source, since these
+* transients start from .ic (uic)
 VVSW vsws 0 {vcm + 1.0}
 RVSW vsws vsw 100
-CVSW vsw 0 25p
+CVSW vsw 0 50p
 * estimated wire of each phase line (bench-only here; the same estimate belongs in cells/flagic.spice)
 XW0A k0p1 0 cparasitic c=100f
 XW0B k0p1b 0 cparasitic c=100f

@@ -1,18 +1,29 @@
 * ============================================================================================
-* flagic_vsw: switch rail VSW, a PMOS follower of VCM
+* flagic_vsw: switch rail VSW, a PMOS follower of VCM closed by a current-mirror loop
 * ============================================================================================
-* VSW = VCM + |VGS(MF)|; MF's n-well is its source (VSW). MC feeds it from AVDD; the drivers
-* take their edge charge from CD. MU holds VSW at AVDD until the bias runs (RUN high).
+* VSW = VCM + |VGS(MF)|; MF's n-well is its source (VSW). The bias's sink IB takes the current
+* of MF and of the diodes MD1, MD2 at X, so MD1 carries IB - I(MF) and M2 returns K = 40 times
+* that to VSW: a falling VSW turns MF down and M2 up. The rail draws IB plus what its load
+* takes, and VSW moves with IB's supply dependence through MF's gm alone. The drivers take
+* their edge charge from CD. MU holds VSW at AVDD until the bias runs (RUN high).
 .subckt flagic_vsw VCM VSW IB RUN AVDD AVSS
-* MB: reference diode, takes IB (5 uA)
-XMB  IB IB AVDD AVDD sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* MC: current source, 6 x MB (30 uA): drivers take about 15 uA
-XMC  VSW IB AVDD AVDD sg13_hv_pmos w=120u l=4u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
-* MF: follower, strong inversion; bulk on VSW
-XMF  AVSS VCM VSW VSW sg13_hv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* MU: power-up pull-up, off once RUN is high
-XMU  VSW RUN AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* CD: rail decoupling, 16 x 32u x 32u (about 25 pF)
-XCD  VSW AVSS cap_cmim w=32u l=32u m=16
-XCPCD AVSS AVSS cparasitic c=200f
+* MK: cascode of the bias sink, gate at the clean VCM: IB's drain no longer follows AVDD
+XMK  X VCM IB AVSS sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* MF: follower, moderate inversion: its gm/ID sets the rejection, its VGS the level;
+* bulk on VSW, drain at X
+XMF  X VCM VSW VSW sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* MD2: level shift, holds X a VGS below G so MF stays saturated at 3.6 V;
+* bulk on its source G (own n-well), no body effect, so MK keeps its headroom at 3.0 V
+XMD2 X X G G sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* MD1: diode of the loop's mirror, carries IB - I(MF)
+XMD1 G G AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* M2: 40 x MD1 (W/L), feeds VSW, up to 40 x IB when MF is off; wide for headroom at 3.0 V,
+* short for a small gate load on G
+XM2  VSW G AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+* MU: power-up pull-up, off once RUN is high; wide, so VSW leaves AVSS early in the ramp
+XMU  VSW RUN AVDD AVDD sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* CD: rail decoupling, 32 x 32u x 32u (about 50 pF): holds the phase-on edges, which take
+* several pC at once, within a tenth of VSW
+XCD  VSW AVSS cap_cmim w=32u l=32u m=32
+XCPCD AVSS AVSS cparasitic c=400f
 .ends flagic_vsw
