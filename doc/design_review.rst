@@ -31,16 +31,23 @@ Design review of the plan
    * - R2
      - held-clock pm bench has no DC path
      - benches/held.inc: bench resistors across each held FBR (5 MOhm a unit), the logic
-       states as nodesets, itl1 = 1000; pm prints dc_max_mv; project row pm_dc_point (50 mV)
-     - two causes found and each checked by removing it (doc/design-notes.md, "The held-clock
-       DC point"): a latch settling between its states (fixed by the logic nodesets) and the
-       fallback transient op stopping short (up to 464 mV, still seen in some cases: pending
-       pm_dc_point, pm-op-fallback)
+       states as nodesets, itl1 = 1000; benches/pm.sp: every FBR plate to VCM through
+       10 MOhm; pm prints dc_max_mv; project row pm_dc_point (50 mV)
+     - three causes found and each checked by removing it (doc/design-notes.md, "The held-clock
+       DC point" and "Phase margin at fast"): a latch settling between its states (the logic
+       nodesets), the fallback transient op stopping short, and at fast the floating plates of
+       the bit groups that are off (the plate resistors). Extracted, sim: dc_max_mv 0.36 at tt,
+       0.82 at fast, no fallback. At slow and slow_hot every .op needs gmin stepping after
+       its 1000 Newton iterations, which makes pm too slow for its time limit there (CI run 3)
    * - R3
      - phase margin worst at the smallest arrays
-     - pm (benches/pm.py): F in {0, 7} x Q in {0, 31} x four modes x both held phases, both
-       loops, 64 loops; pm_min_deg the worst, pm_unmeasured counted
-     - CI run, every corner (README)
+     - pm (benches/pm.sp): the smallest (F = 0, Q code 0) and largest (F = 7, Q code 31)
+       arrays x four modes x both held phases, both loops, 32 loops; pm_min_deg the worst,
+       pm_unmeasured counted. The mixed arrays too (64 loops) at tt and fast: the least of
+       every mode is loop A2's at the smallest arrays
+     - extracted, sim: 56.43 deg at tt and 52.84 deg at fast (mode 1, F = 0, Q code 0, loop
+       A2) with CC = 2.4 pF; CC to 2.9 pF (48.4u x 40u, doc/design-notes.md): 59.95 deg at
+       fast (sim), 59.88 deg at tt (CI run 3); slow and slow_hot in CI run 3 (README)
    * - R4
      - F = 0 off: switches shared by the whole array
      - own switches per bit group, phases gated per group; fbr block bench; drawn FBR row
@@ -63,7 +70,8 @@ Design review of the plan
      - pin table's input ranges; opamp bench (A0 at VCM +/- 0.3 V, swing), thd bench (fit of
        harmonics beside the start-up pair)
      - opamp at the crossings (doc/crossings.md): A0 >= 80.7 dB, swing >= 1.3 V where the bench
-       ran; the overload steps at slow not run (pending review-r7-overload)
+       ran; the overload steps at slow and THD at the other corners: see the row's runs in
+       doc/design-notes.md ("Review runs R7 and R14")
    * - R8
      - start-up row passes with a dead start-up
      - startup bench from the zero state; bias row (signoff/flagic_bias.toml) with the
@@ -74,10 +82,12 @@ Design review of the plan
        corner
    * - R9
      - CI too long
-     - ringing records 85 to 65 us (f0 within 0.02 %, Q 0.17 % of the longer record at tt),
-       KLU, records of one bench side by side, pm one run a mode; .ci/run prints each bench
-       run's wall time
-     - CI run time in README (pending ci-time while over 45 minutes)
+     - the drawn cells' fingers merged for the whole-filter benches (2.3 times less CPU); the
+       ringing fit from 2.5 clocks after the step, so records of 45 us (f0 within 0.005 %, Q
+       0.05 % of 65 us); psrr ripple and quiet 90 us (0.01 dB); the mode checks in psrr's
+       records; pm 32 loops; KLU; .ci/run prints each bench run's wall time
+       (doc/design-notes.md, "CI time")
+     - CI run 3's time in README (pending ci-time while over 45 minutes)
 
 Second review of the plan
 -------------------------
@@ -115,8 +125,9 @@ Review of the changes after the first circuit
      - psr 28 dB: the input pairs' gate-to-well capacitance; the switches' gate level
      - input pairs in own n-wells on TAIL; switch rail flagic_vsw for the phase-line drivers
        and the switch n-wells; psrr bench; op-amp row bench of the drawn op-amp
-     - psr 61.99 dB at tt (first repaired circuit, op-amp drawn, sim); every corner, all
-       drawn cells extracted, in the CI run
+     - psr 61.99 dB at tt (first repaired circuit, op-amp drawn, sim); all drawn cells
+       extracted: 56.76 dB at tt with the first rail, 55.73 dB with the second (sim; 55.81 dB
+       with an ideal rail); every corner in CI run 3 (README)
    * - R11
      - with switch gates at VSW the charge balance and the FBR's conductance move
      - fbr bench and the drawn FBR row at every corner; C resized from the extracted filter
@@ -125,15 +136,19 @@ Review of the changes after the first circuit
      - a capacitor at n3 alone fills the notch
      - equal CD and CE; modes prints notch_depth_db from the notch record minus its quiet
        twin, fitted with the band-pass poles
-     - -23.2 dB at tt (extracted, sim), not the -46 dB of the symbolic check: open (pending
-       notch-depth); the cause is not found yet (candidates: unequal drawn strays on n3 and
-       n5, the half FBR 0.36 % above half the full one)
+     - -23.2 dB at tt with CD = CE (extracted, sim). Cause (doc/design-notes.md, "Notch
+       depth"): the first-order term was 0.09, of which the strays on n3 and n5 account for
+       about 1.4u and the op-amps' finite GBW for the rest; CE = CD + 14u cancels it at tt
+       (the notch records); every corner in CI run 3 (README)
    * - R13
      - VSW low at power-up forward-biases switch wells
      - rail referenced to VCM by a follower in its own well; pull-up from AVDD released by the
        bias's RUN flag; startup prints vsw_margin_min_v
      - -0.40 V at tt, at AVDD 0.85 V (below the pull-up's threshold), -0.46 V worst at the
-       crossings; the rail leads from AVDD = 1 V on (doc/design-notes.md)
+       crossings; the rail leads from AVDD = 1 V on (doc/design-notes.md). Second cut of the
+       rail (a current-mirror loop, 50 pF): -0.389 / -0.449 / -0.378 / -0.324 V at tt / slow /
+       slow_hot / fast (sim); slow stays beyond the bench's -0.4 V guide (pending
+       startup-margin-slow)
    * - R14
      - records that differ in more than the quantity measured
      - psrr: step, ripple and quiet records; flagic psr (difference, poles from the step minus
@@ -176,7 +191,8 @@ Repairs asked by the review of the first circuit
      - second review case 1
    * - 7
      - pm: every loop measured, no fallback op, CI time
-     - R2, R3; fallbacks remain (pending pm-op-fallback)
+     - R2, R3: every loop measured and no fallback at tt and fast (sim); at slow and slow_hot
+       the .op need gmin stepping and pm ran past its limit in CI run 3 (pending)
    * - 8
      - slow_hot stop at 25.5585 us
      - the repaired circuit's band-pass record at slow_hot ran to its end (sim of typical at

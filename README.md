@@ -41,37 +41,40 @@ C = 535u (u = one 5.7 x 5.7 um cap_cmim unit, C_Ru = 2u).
 ## Results
 
 What each figure comes from: "extracted" is the whole filter with the drawn op-amps, bias and
-FBRs as Magic extracted them (capacitance only) and the other blocks as schematics with
-estimated wire loads; "sim" is `signoff sim signoff/flagic.toml BENCH --corner tt` of the
-committed circuit; "CI run 1" is the one clean-clone run of `.ci/run` of this state (112 minutes
-on 8 cores, slowed by a pm bench that then ran 16 simulations side by side and has since been
-cut back; trim at slow, slow_hot and fast, psrr, modes and thd timed out there, so those figures
-are not yet shown at every corner). Nothing here comes from the model, which is not built yet.
-signoff/pending lists every row not met or not shown, with its reason.
+FBRs as extracted (signoff's capacitance extraction, each device's parallel fingers merged into
+one instance for the whole-filter benches) and the other blocks as schematics with estimated
+wire loads; "sim" is `signoff sim signoff/flagic.toml BENCH --corner C` of the committed circuit;
+"CI run 3" is the clean-clone `.ci/run` of commit f5f82af (2026-12-24). That run was overloaded
+(25 to 30 simulations on 8 cores: each psrr bench ran its seven records side by side beside
+about eight other bench runs), pm ran past its time limit at tt, slow and slow_hot, and its
+verdict and time were not recorded in this session (doc/design-notes.md, "CI run 3"). The
+previous landing run (of commit 88aab98) passed in 7151 s. Nothing here comes from the model,
+which is not built yet. signoff/pending lists every row not met or not shown, with its reason.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| typical_f0 | f0, band-pass, F = 7, Q code 16, tt | 19.4 to 20.6 kHz | **20014.6 Hz**, Q = 3.994 | typical, tt, extracted, CI run 1 |
-| f0_mismatch | f0 over 5 mismatch samples | 19.4 to 20.6 kHz | 20013.8 to 20087.3 Hz | typical, samples 1 to 5, extracted, CI run 1 |
-| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20014.6 Hz at tt (code 16); other corners not yet shown | trim, extracted, CI run 1 |
-| q_trimmed | Q after trim | 3.8 to 4.2 | 3.994 at tt (code 16); other corners not yet shown | trim, extracted, CI run 1 |
-| phase_margin | worst loop margin, 64 loops | >= 55 deg | not measured: the bench does not finish (about 30 loops a corner in 40 minutes: 56.6 / 60.1 / 57.4 / 52.8 deg at tt / slow / slow_hot / fast, the last at a DC point 403 mV off) | pm, extracted, CI run 1 |
-| bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner; the planted fault (no start-up device) reads 30 us | startup, extracted bias, CI run 1 |
-| psr | gain at f0 over gain from AVDD | >= 40 dB | **61.99 dB at tt** (first repaired circuit, op-amp drawn); was 29.0 dB | psrr, sim |
-| supply_current | mean AVDD current, tt | <= 300 uA | 209.7 uA | idd, tt, extracted, CI run 1 |
-| noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise | < 200 uVrms | 103.3 uVrms (estimate) | noise, tt, extracted, CI run 1 |
-| thd (stretch) | 500 mVpp, band-pass, 20 kHz | < -50 dBc | -67.0 dBc on a tt schematic record of the first repaired circuit (the old -34.2 dBc was the measurement's floor) | thd record, schematic |
+| typical_f0 | f0, band-pass, F = 7, Q code 16, tt | 19.4 to 20.6 kHz | **20042.3 Hz**, Q = 3.980 | typical, tt, extracted, CI run 3 |
+| f0_mismatch | f0 over 5 mismatch samples | 19.4 to 20.6 kHz | 20005.5 to 20082.9 Hz | typical, samples 1 to 5, extracted, CI run 3 |
+| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20042.3 Hz (tt, code 16), 19972.2 Hz (slow, code 16) | trim, extracted, CI run 3 |
+| q_trimmed | Q after trim | 3.8 to 4.2 | 3.980 (tt), 3.973 (slow) | trim, extracted, CI run 3 |
+| phase_margin | worst loop margin, 32 loops | >= 55 deg | 59.88 deg at fast (all 32 loops); 62.51 / 65.06 / 62.86 deg at tt / slow / slow_hot over the 28 / 6 / 5 loops run before pm's time limit | pm, extracted, CI run 3 |
+| bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner | startup, extracted bias, CI run 3 |
+| psr | gain at f0 over gain from AVDD | >= 40 dB | 55.73 dB at tt | psrr, tt, extracted, sim |
+| supply_current | mean AVDD current, tt | <= 300 uA | see CI run 3 | idd, tt, extracted |
+| noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise | < 200 uVrms | 103.3 uVrms (estimate, an earlier state) | noise, tt, extracted, CI run 1 |
+| thd (stretch) | 500 mVpp, band-pass, 20 kHz | < -50 dBc | -67.0 dBc on a tt schematic record of the first repaired circuit | thd record, schematic |
 | model_f0, logic_*, flow_* | | | not built yet | - |
 
-Project rows (design reviews): the half-clock pattern at VOUT is 0.26 mV at tt and 0.24 to
-0.30 mV over the five mismatch samples (typical, CI run 1), 0.25 / 0.41 / 0.16 / 0.28 mV in
-band-pass, low-pass, high-pass and notch (modes, sim), under the 0.5 mV rows (low-pass and
-high-pass were 0.96 and 1.05 mV on the first circuit); every mode has the shape of the mode
-table; the notch is -23.2 dB deep at f0 (open). The drawn blocks pass DRC, LVS and their rows in
-their own configurations (CI run 1): op-amp 86.1 x 51.4 um, GBW 8.8 MHz into 8 pF and A0 81 dB at tt (opamp_row);
-bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half FBR 59.8 x 76.0 um, effective conductance
-1.033 to 1.047 of the ideal. doc/crossings.md holds the block benches at the crossings of the
-supply and temperature ranges.
+Project rows (design reviews): the half-clock pattern at VOUT, band-pass, is 0.296 mV at tt and
+0.221 to 0.313 mV over the five mismatch samples (typical, CI run 3); in band-pass, low-pass,
+high-pass and notch 0.298 / 0.462 / 0.190 / 0.311 mV at tt (psrr, sim), under the 0.5 mV rows
+except low-pass at fast (0.534 mV, a scratch record; pending). Every mode has the shape of the
+mode table. The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp
+94.5 x 51.4 um with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
+(`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half
+FBR 59.8 x 76.0 um, effective conductance 1.033 to 1.047 of the ideal. The switch rail rejects
+AVDD by 34.7 to 38.7 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim).
+doc/crossings.md holds the block benches at the crossings of the supply and temperature ranges.
 
 ![band-pass step at typical](doc/typical_step.png)
 
@@ -91,7 +94,7 @@ ngspice 45, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`):
 Other targets: `make trim CORNER=slow` (the production trim at a corner's process, 3.3 V, 27 C,
 then the verify run at the corner), `make layout lvs pex` (draw the core in Magic, check DRC and
 LVS, extract and re-run each drawn block's row), `make thd`, `make noise`, and `make pm | psrr |
-idd | modes | startup` (one bench at `CORNER`, default tt).
+idd | startup` (one bench at `CORNER`, default tt; psrr holds the step in every mode too).
 
 The tool (Python, numpy and scipy), each command printing `name = number` lines:
 
@@ -122,9 +125,10 @@ signoff/pending, which lists every row not yet met and every part not yet built.
   loads between them.
 - `layout/`: one Magic Tcl script a drawn cell (op-amp, bias, FBR, half FBR), their shared
   drawing helpers (procs.tcl) and the PNG script.
-- `benches/`: plain ngspice decks and the command benches (trim, psrr, modes, pm) with their
-  shared record runner (records.py).
-- `flagic/`: the Python tool; `tests/`: its tests, with their generators in `tests/cases/` and
+- `benches/`: plain ngspice decks and the command benches (trim; psrr, which also runs the step
+  in every mode) with their shared record runner (records.py).
+- `flagic/`: the Python tool (with flagic.fingers, which merges the parallel fingers of an
+  extracted netlist for the whole-filter benches); `tests/`: its tests, with their generators in `tests/cases/` and
   the planted faults in `tests/faults/`.
 - `doc/`: design notes (each failure with cause and fix, the sizes and their reasons), the review
   table (design_review.rst), the crossings table, the conventions, layout pictures.
