@@ -60,7 +60,7 @@ which is not built yet. signoff/pending lists every row not met or not shown, wi
 | phase_margin | worst loop margin, 32 loops | >= 55 deg | 59.88 deg at fast (all 32 loops); 62.51 / 65.06 / 62.86 deg at tt / slow / slow_hot over the 28 / 6 / 5 loops run before pm's time limit | pm, extracted, CI run 3 |
 | bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner | startup, extracted bias, CI run 3 |
 | psr | gain at f0 over gain from AVDD | >= 40 dB | 55.73 dB at tt | psrr, tt, extracted, sim |
-| supply_current | mean AVDD current, tt | <= 300 uA | see CI run 3 | idd, tt, extracted |
+| supply_current | mean AVDD current, tt | <= 300 uA | 197.1 uA | idd, tt, extracted, CI run 3 |
 | noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise | < 200 uVrms | 103.3 uVrms (estimate, an earlier state) | noise, tt, extracted, CI run 1 |
 | thd (stretch) | 500 mVpp, band-pass, 20 kHz | < -50 dBc | -67.0 dBc on a tt schematic record of the first repaired circuit | thd record, schematic |
 | model_f0, logic_*, flow_* | | | not built yet | - |
@@ -68,8 +68,10 @@ which is not built yet. signoff/pending lists every row not met or not shown, wi
 Project rows (design reviews): the half-clock pattern at VOUT, band-pass, is 0.296 mV at tt and
 0.221 to 0.313 mV over the five mismatch samples (typical, CI run 3); in band-pass, low-pass,
 high-pass and notch 0.298 / 0.462 / 0.190 / 0.311 mV at tt (psrr, sim), under the 0.5 mV rows
-except low-pass at fast (0.534 mV, a scratch record; pending). Every mode has the shape of the
-mode table. The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp
+except low-pass at fast (0.534 mV, a scratch record; pending); 0.232 / 0.383 / 0.133 / 0.242 mV
+at slow (CI run 3's psrr records). Every mode has the shape of the mode table. The notch is
+-48.9 dB deep at f0 at tt and -42.6 dB at slow (CI run 3's records, `flagic modes`), -23.2 dB
+before CE was balanced against the strays and the op-amps' GBW (R12). The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp
 94.5 x 51.4 um with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
 (`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half
 FBR 59.8 x 76.0 um, effective conductance 1.033 to 1.047 of the ideal. The switch rail rejects
