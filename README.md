@@ -55,11 +55,11 @@ which is not built yet. signoff/pending lists every row not met or not shown, wi
 |---|---|---|---|---|
 | typical_f0 | f0, band-pass, F = 7, Q code 16, tt | 19.4 to 20.6 kHz | **20042.3 Hz**, Q = 3.980 | typical, tt, extracted, CI run 3 |
 | f0_mismatch | f0 over 5 mismatch samples | 19.4 to 20.6 kHz | 20005.5 to 20082.9 Hz | typical, samples 1 to 5, extracted, CI run 3 |
-| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20042.3 Hz (tt, code 16), 19972.2 Hz (slow, code 16) | trim, extracted, CI run 3 |
-| q_trimmed | Q after trim | 3.8 to 4.2 | 3.980 (tt), 3.973 (slow) | trim, extracted, CI run 3 |
+| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20042.3 / 19972.2 / 19960.6 / 20126.4 Hz at tt / slow / slow_hot / fast (code 16 at each) | trim, extracted, CI run 3 |
+| q_trimmed | Q after trim | 3.8 to 4.2 | 3.980 / 3.973 / 3.971 / 3.990 | trim, extracted, CI run 3 |
 | phase_margin | worst loop margin, 32 loops | >= 55 deg | 59.88 deg at fast (all 32 loops); 62.51 / 65.06 / 62.86 deg at tt / slow / slow_hot over the 28 / 6 / 5 loops run before pm's time limit | pm, extracted, CI run 3 |
 | bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner | startup, extracted bias, CI run 3 |
-| psr | gain at f0 over gain from AVDD | >= 40 dB | 55.73 dB at tt | psrr, tt, extracted, sim |
+| psr | gain at f0 over gain from AVDD | >= 40 dB | 54.2 / 59.8 / 58.3 / 47.9 dB at tt / slow / slow_hot / fast (fast under the 46 dB budget) | psrr, extracted, CI run 3 |
 | supply_current | mean AVDD current, tt | <= 300 uA | 197.1 uA | idd, tt, extracted, CI run 3 |
 | noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise | < 200 uVrms | 103.3 uVrms (estimate, an earlier state) | noise, tt, extracted, CI run 1 |
 | thd (stretch) | 500 mVpp, band-pass, 20 kHz | < -50 dBc | -67.0 dBc on a tt schematic record of the first repaired circuit | thd record, schematic |
@@ -68,9 +68,9 @@ which is not built yet. signoff/pending lists every row not met or not shown, wi
 Project rows (design reviews): the half-clock pattern at VOUT, band-pass, is 0.296 mV at tt and
 0.221 to 0.313 mV over the five mismatch samples (typical, CI run 3); in band-pass, low-pass,
 high-pass and notch 0.298 / 0.462 / 0.190 / 0.311 mV at tt (psrr, sim), under the 0.5 mV rows
-except low-pass at fast (0.534 mV, a scratch record; pending); 0.232 / 0.383 / 0.133 / 0.242 mV
-at slow (CI run 3's psrr records). Every mode has the shape of the mode table. The notch is
--48.9 dB deep at f0 at tt and -42.6 dB at slow (CI run 3's records, `flagic modes`), -23.2 dB
+except low-pass at fast (0.534 mV; pending); slow 0.232 / 0.383 / 0.133 / 0.242, slow_hot
+0.241 / 0.389 / 0.136 / 0.244, fast 0.354 / 0.534 / 0.256 / 0.392 mV (psrr, CI run 3). Every mode has the shape of the mode table. The notch is
+-48.9 / -42.6 / -46.0 / -51.4 dB deep at f0 at tt / slow / slow_hot / fast (psrr, CI run 3), -23.2 dB
 before CE was balanced against the strays and the op-amps' GBW (R12). The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp
 94.5 x 51.4 um with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
 (`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half
