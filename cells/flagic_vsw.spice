@@ -1,5 +1,5 @@
 * ============================================================================================
-* flagic_vsw: switch rail VSW, a PMOS follower of VCM closed by a current-mirror loop
+* flagic_vsw: switch rail VSW, a VCM follower in a mirror loop
 * ============================================================================================
 * VSW = VCM + |VGS(MF)|; MF's n-well is its source (VSW). The bias's sink IB takes the current
 * of MF and of the diodes MD1, MD2 at X, so MD1 carries IB - I(MF) and M2 returns K = 40 times
