@@ -19,15 +19,18 @@ RH5 n5 e5 {2*runit/(fcode + 1)}
 * (below). The plates of the bit groups that are off (held open) reach DC only
 * through the configuration's rshunt (1e13 Ohm). itl1 = 1000: more Newton iterations before gmin
 * and source stepping, whose failure falls back to a transient op that can stop short of the DC
-* point (up to 460 mV off; doc/design-notes.md, "The held-clock DC point").
+* point (up to 460 mV off; with pm's start nodesets, 232 mV at tt, low-pass, F = 7, Q code 31,
+* phase 1, which converged directly with it; doc/design-notes.md, "The held-clock DC point").
+.options itl1=1000
 .nodeset v(v1)={vcm} v(vout)={vcm} v(n3)={vcm} v(n4)={vcm} v(n5)={vcm} v(e3)={vcm} v(e4)={vcm}
 + v(e5)={vcm} v(o1)={vcm} v(o2)={vcm}
-.options itl1=1000
 * The held-clock filter's logic states as nodesets (pm, noise): each level shifter, the clock
 * generator's latch and phase lines, the mode decode and the unclocked plates, from the codes and
 * clkhold. Without them an .op can settle a latch between its states (a wrong DC point that
 * converges, doc/design-notes.md) or fall back to a transient op.
-.param vswn = {vdd/2 + 1.0}
+* VSW at its DC level: VCM + 1.06 to 1.10 V at the four corners (pm_start.raw); the older
+* VCM + 1.0 V left every held-clock .op at slow_hot, F = 7, Q code 31, phase 2 without a solution
+.param vswn = {vdd/2 + 1.08}
 .nodeset v(xdut.xlck.ab)={dvdd*(1 - clkhold)} v(xdut.xlck.n1)={vdd*(1 - clkhold)} v(xdut.xlck.n2)={vdd*clkhold}
 .nodeset v(xdut.ck)={vdd*clkhold} v(xdut.ckb)={vdd*(1 - clkhold)} v(xdut.xlm0.ab)={dvdd*(1 - bit(mode, 0))}
 .nodeset v(xdut.xlm0.n1)={vdd*(1 - bit(mode, 0))} v(xdut.xlm0.n2)={vdd*bit(mode, 0)} v(xdut.m0)={vdd*bit(mode, 0)}

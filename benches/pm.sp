@@ -1,4 +1,6 @@
 flagic pm: each op-amp's loop phase margin in the GIC, clock held in either phase
+* The deck of the pm command bench (benches/pm.py), which adds the corner, the cells and the DC
+* start's nodesets (pm_start.inc) before its control.
 * Tian's probe at each op-amp output (benches/held.inc), the clock held high (phase 1) and low
 * (phase 2), every mode, the smallest arrays (F = 0, Q code 0) and the largest (F = 7, Q code 31):
 * 32 loops, as the phase_margin row names them (design review R3: the smallest arrays are the worst
@@ -10,11 +12,11 @@ flagic pm: each op-amp's loop phase margin in the GIC, clock held in either phas
 * T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, Tian's form). The bench-only
 * resistors are 10 MOhm a unit u (runit = 5 MOhm for C_Ru = 2u), 15 times the held FBRs'
 * impedance at the loops' crossover (5 MHz); the plan's 1 GOhm a unit let the switches' nA of
-* leakage move V1 by 112 mV (doc/design-notes.md). Prints pm_min_deg (the worst of 32 loops),
-* ugf_min_hz, and
-* dc_max_mv, the largest |V1 - VCM| or |V2 - VCM| of the DC points (design review R2: beyond
-* 50 mV the probe would measure a shifted stage). A loop whose crossover is not found counts as a
-* margin of 0 (a failed measure keeps its old value in ngspice, so each is reset first).
+* leakage move V1 by 112 mV (doc/design-notes.md). Prints, a line each, every case's DC point
+* (|V1 - VCM| and |V2 - VCM|; design review R2: beyond 50 mV the probe would measure a shifted
+* stage) and each loop's crossover and margin, and writes each case's DC point (pm_op_*.raw);
+* benches/pm.py takes the worst. A loop whose crossover is not found reads a margin of 0 (a failed
+* measure keeps its old value in ngspice, so each is reset first).
 .param runit=5meg
 .include cells/flagic.spice
 .include benches/fixture.inc
@@ -45,11 +47,6 @@ XRP4 xdut.xfbr4.t0 xdut.xfbr4.b0 xdut.xfbr4.t1 xdut.xfbr4.b1 xdut.xfbr4.t2
 XRP5 xdut.xfbr5.t0 xdut.xfbr5.b0 xdut.xfbr5.t1 xdut.xfbr5.b1 xdut.xfbr5.t2
 + xdut.xfbr5.b2 xdut.xfbr5.t3 xdut.xfbr5.b3 vcm pm_plates
 .control
-let pm_min = 360
-let ugf_min = 1e12
-let dc_max = 0
-let cases = 0
-let unmeasured = 0
 foreach md 0 1 2 3
   foreach fc 0 7
     if $fc = 0
@@ -64,15 +61,21 @@ foreach md 0 1 2 3
         alterparam clkhold = $ck
         reset
         op
+        set opfile = "pm_op_m{$md}f{$fc}c{$ck}.raw"
+        write $opfile
         let d1 = 1000*abs(v(v1) - v(vcm))
         let d2 = 1000*abs(v(vout) - v(vcm))
         echo "dc point mode $md F $fc Q $qc clk $ck: V1 $&d1 mV, V2 $&d2 mV off VCM"
-        if d1 gt dc_max
-          let dc_max = d1
+        * a DC point more than 5 mV off VCM fell back to a transient op: its loops read 0 here,
+        * and benches/pm.py (RETRY_MV) runs the case again from a neighbour's DC point
+        let dmax = d1
+        if d2 gt d1
+          let dmax = d2
         end
-        if d2 gt dc_max
-          let dc_max = d2
-        end
+        if dmax gt 5
+          echo "case mode $md F $fc Q $qc clk $ck loop A1: ugf 0 Hz, pm 0 deg"
+          echo "case mode $md F $fc Q $qc clk $ck loop A2: ugf 0 Hz, pm 0 deg"
+        else
         foreach lp 1 2
           if $lp = 1
             alter vt1 acmag = 1
@@ -107,25 +110,13 @@ foreach md 0 1 2 3
           let pmx = 180 + phu
           if ugf = 0
             let pmx = 0
-            let unmeasured = unmeasured + 1
           end
           echo "case mode $md F $fc Q $qc clk $ck loop A$lp: ugf $&ugf Hz, pm $&pmx deg"
-          if pmx lt pm_min
-            let pm_min = pmx
-          end
-          if ugf lt ugf_min
-            let ugf_min = ugf
-          end
-          let cases = cases + 1
+        end
         end
         destroy all
     end
   end
 end
-echo "pm_min_deg = $&pm_min"
-echo "ugf_min_hz = $&ugf_min"
-echo "dc_max_mv = $&dc_max"
-echo "pm_loops = $&cases"
-echo "pm_unmeasured = $&unmeasured"
 .endc
 .end

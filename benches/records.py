@@ -42,19 +42,28 @@ write {name}.raw v(vout) v(vin)
 """
 
 
-def record(name, params, tran=RINGING, header=None):
-    """Simulate one record; return its raw file (exit on failure)."""
+def simulate(name, text):
+    """Run one deck as NAME.sp in the run folder, one ngspice thread; return its log's text
+    (exit naming the log when the simulation fails)."""
     path = RUN / f"{name}.sp"
-    path.write_text(deck(name, params, tran, HEADER if header is None else header))
-    raw = RUN / f"{name}.raw"
-    raw.unlink(missing_ok=True)
+    path.write_text(text)
     log = RUN / f"{name}.log"
     with log.open("w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, stdout=out,
                               stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode or not raw.exists() or re.search(r"^\s*Error", text, flags=re.M):
+    if done.returncode or re.search(r"^\s*Error", text, flags=re.M):
         sys.exit(f"records: the simulation of {name} failed (see {log})")
+    return text
+
+
+def record(name, params, tran=RINGING, header=None):
+    """Simulate one record; return its raw file (exit on failure)."""
+    raw = RUN / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    simulate(name, deck(name, params, tran, HEADER if header is None else header))
+    if not raw.exists():
+        sys.exit(f"records: the simulation of {name} wrote no {raw.name}")
     return raw
 
 

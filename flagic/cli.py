@@ -7,8 +7,10 @@ import sys
 
 from .measure import Figures, MeasureError, blame, load, step_of
 from .modes import modes
+from .overload import overload
 from .pattern import patterns
 from .psr import psr, psr_scale
+from .rawfile import read_raw
 from .ring import fit_record
 from .step import find_step, fit_start
 from .thd import thd
@@ -29,6 +31,7 @@ which need only the fit's start, fall back on the largest jump of VOUT's samples
   flagic psr step.raw ripple.raw quiet.raw          gain_vin_db, gain_avdd_db, psr_db, psr_fit_misfit_uv
   flagic psr-scale ripple.raw ripple2.raw quiet.raw psr_scale_db
   flagic thd thd.raw                                fundamental_mv, thd_dbc, thd_fit_misfit_uv
+  flagic overload overload.raw                      node extremes, in_cm_*, out_*, back_before_end
   flagic modes bp.raw lp.raw hp.raw notch.raw       per mode f0_hz, q, dc_gain, edge_gain, patterns;
                                                     notch_depth_db, mode_shape_errors
 
@@ -71,7 +74,7 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="flagic", description=DESCRIPTION,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = top.add_subparsers(dest="command", required=True,
-                             metavar="{ring,trim,pattern,psr,psr-scale,thd,modes}")
+                             metavar="{ring,trim,pattern,psr,psr-scale,thd,overload,modes}")
 
     p = sub.add_parser("ring", help="fit f0 and Q of one ringing record",
                        description="Fit f0 and Q of the ringing in one raw file.")
@@ -123,6 +126,12 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("raw", metavar="FILE.raw")
     p.add_argument("--f", type=float, default=20e3, help="the input's frequency, Hz (20e3)")
     _vectors(p)
+
+    p = sub.add_parser("overload", help="node swings of an overload step record",
+                       description="Each node's extremes against VCM and the time the op-amps' "
+                                   "inputs and outputs spend outside their ranges "
+                                   "(flagic.overload; design review R7).")
+    p.add_argument("raw", metavar="FILE.raw")
 
     p = sub.add_parser("modes", help="the step response in each mode",
                        description="Poles, DC and edge gains and patterns in each mode, the notch "
@@ -178,6 +187,12 @@ def run(args: argparse.Namespace) -> Figures:
         out.extend(psr_scale(*recs, args.fs, args.f, step, args.tstep, args.vstep))
     elif args.command == "thd":
         out.extend(thd(load(args.raw, args.vector, args.vin), args.fs, args.f))
+    elif args.command == "overload":
+        with blame(args.raw):
+            plots = [p for p in read_raw(args.raw) if p.names and p.names[0].lower() == "time"]
+            if not plots:
+                raise MeasureError("no transient plot in the record")
+            out.extend(overload(plots[-1]))
     elif args.command == "modes":
         recs = [load(p, args.vector, args.vin) for p in args.raws]
         quiet = None if args.notch_quiet is None else load(args.notch_quiet, args.vector, args.vin)
@@ -188,7 +203,7 @@ def run(args: argparse.Namespace) -> Figures:
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
-        if not args.fs > 0:
+        if hasattr(args, "fs") and not args.fs > 0:
             raise MeasureError(f"--fs must be positive (got {args.fs:g})")
         lines = run(args).lines()
     except MeasureError as e:
