@@ -36,9 +36,13 @@ Design review of the plan
      - three causes found and each checked by removing it (doc/design-notes.md, "The held-clock
        DC point" and "Phase margin at fast"): a latch settling between its states (the logic
        nodesets), the fallback transient op stopping short, and at fast the floating plates of
-       the bit groups that are off (the plate resistors). Extracted, sim: dc_max_mv 0.36 at tt,
-       0.82 at fast, no fallback. At slow and slow_hot every .op needs gmin stepping after
-       its 1000 Newton iterations, which makes pm too slow for its time limit there (CI run 3)
+       the bit groups that are off (the plate resistors). At 3.0 V (slow, slow_hot) the direct
+       solve failed on every .op: pm is now a command bench (benches/pm.py) whose DC start's
+       levels of the bias, the rail and the op-amps are nodesets for every case, and a case
+       left more than 5 mV off VCM runs again from a neighbour mode's DC point (doc/design-notes.md,
+       "The held-clock DC point at 3.0 V"). Extracted, sim: dc_max_mv 0.54 / 0.32 / 0.40 /
+       0.83 at tt / slow / slow_hot / fast, one rerun at slow and at slow_hot, every case's
+       .op direct; CI run 4 (README)
    * - R3
      - phase margin worst at the smallest arrays
      - pm (benches/pm.sp): the smallest (F = 0, Q code 0) and largest (F = 7, Q code 31)
@@ -46,8 +50,9 @@ Design review of the plan
        pm_unmeasured counted. The mixed arrays too (64 loops) at tt and fast: the least of
        every mode is loop A2's at the smallest arrays
      - extracted, sim: 56.43 deg at tt and 52.84 deg at fast (mode 1, F = 0, Q code 0, loop
-       A2) with CC = 2.4 pF; CC to 2.9 pF (48.4u x 40u, doc/design-notes.md): 59.95 deg at
-       fast (sim), 59.88 deg at tt (CI run 3); slow and slow_hot in CI run 3 (README)
+       A2) with CC = 2.4 pF; CC to 2.9 pF (48.4u x 40u, doc/design-notes.md): all 32 loops,
+       sim: 62.51 / 63.89 / 61.84 / 59.88 deg at tt / slow / slow_hot / fast; CI run 4
+       (README)
    * - R4
      - F = 0 off: switches shared by the whole array
      - own switches per bit group, phases gated per group; fbr block bench; drawn FBR row
@@ -70,8 +75,11 @@ Design review of the plan
      - pin table's input ranges; opamp bench (A0 at VCM +/- 0.3 V, swing), thd bench (fit of
        harmonics beside the start-up pair)
      - opamp at the crossings (doc/crossings.md): A0 >= 80.7 dB, swing >= 1.3 V where the bench
-       ran; the overload steps at slow and THD at the other corners: see the row's runs in
-       doc/design-notes.md ("Review runs R7 and R14")
+       ran. benches/overload.sp and flagic overload at slow: the full-scale notch step holds
+       the op-amp inputs at +539 mV (as the mode table says), outputs within +/- 0.6 V; the
+       1 V low-pass and high-pass steps stopped with 'timestep too small' (reltol 3e-4),
+       not recorded yet (pending review-r7-overload). THD -71.91 / -73.08 / -72.87 dBc at
+       slow / slow_hot / fast (doc/design-notes.md, "Review runs R7 and R14")
    * - R8
      - start-up row passes with a dead start-up
      - startup bench from the zero state; bias row (signoff/flagic_bias.toml) with the
@@ -154,7 +162,10 @@ Review of the changes after the first circuit
      - psrr: step, ripple and quiet records; flagic psr (difference, poles from the step minus
        quiet); thd: harmonics fitted beside the damped pair; tests of known answer
      - tests: psr within 0.03 dB of planted gains; thd of an ideal biquad -155.9 dBc, planted
-       -60 dBc reads -60.0; the 40 mV linearity run not made yet (pending psr-linearity)
+       -60 dBc reads -60.0. The 40 mV linearity run at tt: +5.18 dB, missed (6.0 +/- 0.3):
+       19.4 uV of the 20 mV response does not scale with the ripple, so psr reads 1.6 dB
+       under its linear part (pending psr-linearity; doc/design-notes.md, "Review runs R7
+       and R14")
    * - R15
      - CI over its budget
      - as R9
@@ -182,7 +193,8 @@ Repairs asked by the review of the first circuit
        circuit's figure at tt in the CI run (stretch row)
    * - 4
      - measurements as product code
-     - flagic pattern, psr, psr-scale, thd, modes; 145 tests (tests/)
+     - flagic pattern, psr, psr-scale, thd, overload, modes, and flagic.pmlog for pm's log;
+       tests of known answer in tests/
    * - 5
      - briefs out, one document folder
      - docs/ removed; this file is the review table
@@ -191,8 +203,8 @@ Repairs asked by the review of the first circuit
      - second review case 1
    * - 7
      - pm: every loop measured, no fallback op, CI time
-     - R2, R3: every loop measured and no fallback at tt and fast (sim); at slow and slow_hot
-       the .op need gmin stepping and pm ran past its limit in CI run 3 (pending)
+     - R2, R3: every loop measured and no .op left off VCM at every corner (sim, 1.5 to 9.1
+       minutes a corner); CI run 4 (README)
    * - 8
      - slow_hot stop at 25.5585 us
      - the repaired circuit's band-pass record at slow_hot ran to its end (sim of typical at

@@ -70,5 +70,7 @@ without translation. Ports are listed in the order of the `.subckt` line.
   in `.control` as `$&vdd`.
 - Transient steps: give `.tran` a print step of 10 to 50 ns and a maximum step of 50 ns or more;
   a 1 ns step makes the run ten times slower.
-- `.options method=gear reltol=1e-4`; one thread a run (signoff sets it).
+- Block benches: `.options method=gear reltol=1e-4`; the whole-filter decks and records take the
+  configuration's `method=gear reltol=3e-4` (signoff/flagic.toml, [spice]); one thread a run
+  (signoff sets it).
 - Run one bench at one corner while working: `signoff sim signoff/flagic.toml BENCH --corner tt`.
