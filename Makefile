@@ -1,5 +1,6 @@
 # flagic: the programmable switched-capacitor GIC biquad on IHP SG13G2.
 #
+#   make help              this list
 #   make typical           the whole filter at typical, band-pass, 20 kHz, Q = 4: prints f0 and Q
 #   make trim CORNER=slow  production trim at a corner's process, 3.3 V, 27 C, then the verify run
 #   make thd | noise | pm | psrr | idd | startup
@@ -12,13 +13,14 @@
 # `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 
 SHELL := /bin/bash
+.DEFAULT_GOAL := help
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = signoff sim signoff/flagic.toml
 
-.PHONY: setup typical trim thd noise pm psrr idd startup pytest signoff test clean
+.PHONY: help setup typical trim thd noise pm psrr idd startup pytest signoff test clean
 .PHONY: layout layout-png lvs pex pex-netlists
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -31,16 +33,33 @@ build/.setup: pyproject.toml $(wildcard flagic/*.py)
 
 setup: build/.setup
 
-typical: build/.setup
-	$(SIM) typical --corner tt --samples 0 | tee build/typical.log
+help:
+	@sed -n '/^# flagic:/,/^$$/p' Makefile | sed 's/^# \{0,1\}//'
+
+# A bench of signoff/flagic.toml in the background, its elapsed time printed every 30 s (ngspice
+# prints nothing while it runs), then its output.
+define sim_with_progress
+	@mkdir -p build; $(SIM) $(1) > build/$(2).log 2>&1 & pid=$$!; start=$$(date +%s); \
+	while kill -0 $$pid 2>/dev/null; do sleep 30; t=$$(( $$(date +%s) - start )); \
+	  kill -0 $$pid 2>/dev/null && echo "  $(2): ngspice running, $$((t / 60)) min $$((t % 60)) s"; \
+	done; wait $$pid; rc=$$?; cat build/$(2).log; exit $$rc
+endef
+
+typical: build/.setup layout pex-netlists
+	@echo "make typical: the whole filter (drawn op-amps, bias and FBRs extracted) at tt, band-pass,"
+	@echo "F = 7 (20 kHz), Q code 16, a 100 mV step at 5 us, 45 us simulated: about 5 minutes of"
+	@echo "one core; then f0 and Q of the ringing (flagic ring) and the half-clock pattern."
+	$(call sim_with_progress,typical --corner tt --samples 0,typical)
 	@grep -Eo 'f0_hz=[^,]+' build/typical.log | sed 's/=/ = /'
 	@grep -Eo '(^|[ ,])q=[^,]+' build/typical.log | sed 's/^[ ,]*//; s/=/ = /'
 
-trim: build/.setup
-	$(SIM) trim --corner $(CORNER) --samples 0
+trim: build/.setup layout pex-netlists
+	@echo "make trim: two ringing records at $(CORNER)'s process, 3.3 V, 27 C, side by side, then a"
+	@echo "verify record at the corner's own supply and temperature: 5 to 10 minutes"
+	$(call sim_with_progress,trim --corner $(CORNER) --samples 0,trim)
 
-thd noise pm psrr idd startup: build/.setup
-	$(SIM) $@ --corner $(CORNER) --samples 0
+thd noise pm psrr idd startup: build/.setup layout pex-netlists
+	$(call sim_with_progress,$@ --corner $(CORNER) --samples 0,$@)
 
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests
