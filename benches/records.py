@@ -1,10 +1,10 @@
-"""Whole-filter records for the command benches (trim, psrr, modes): one ngspice run a record.
+"""Whole-filter records and decks for the command benches (trim, psrr, pm): one ngspice run each.
 
 Each record is the fixture of every whole-filter deck (benches/fixture.inc and filter.inc) with
 the kit's corner from $SIGNOFF_HEADER (or a header given), the cells from $SIGNOFF_NETLIST, a few
 .param overrides and a transient; it writes NAME.raw with v(vout) and v(vin) into $SIGNOFF_DIR.
-Records of one bench run side by side, one ngspice thread each. A failed simulation exits
-non-zero, naming its log.
+Records of one bench run side by side, at most SIDE_BY_SIDE at once, one ngspice thread each.
+A failed simulation exits non-zero, naming its log.
 """
 import os
 import re
@@ -67,9 +67,16 @@ def record(name, params, tran=RINGING, header=None):
     return raw
 
 
+SIDE_BY_SIDE = 3     # records of one bench at once: signoff runs eight benches at once, and
+                     # psrr's seven records side by side at four corners put 37 runs on 8 cores
+                     # (CI run 4, stopped at 14 minutes: pm at slow_hot would have run past
+                     # its limit)
+
+
 def side_by_side(jobs):
-    """Run records (name, params, tran[, header]) in parallel; return their raw files in order."""
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    """Run records (name, params, tran[, header]), at most SIDE_BY_SIDE at once, in the order
+    given; return their raw files in that order."""
+    with ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
         return list(pool.map(lambda job: record(*job), jobs))
 
 
