@@ -18,6 +18,8 @@ flagic overload: a full-scale notch step, or a 1 V overload step in low-pass or 
 .include benches/fixture.inc
 .param mode=3 vstep=0.5 tstop=150u
 .include benches/filter.inc
+* reltol 1e-4: at 3e-4 the 1 V low-pass and high-pass steps stopped with 'timestep too small'
+.options reltol=1e-4
 .save v(vout) v(vin) v(vcm) v(xdut.v1) v(xdut.n3) v(xdut.n4) v(xdut.n5)
 .tran 20n {tstop} 0 50n
 .control

@@ -22,14 +22,18 @@ sys.path.insert(0, str(Path(__file__).parent))
 from records import RINGING, figures, side_by_side  # noqa: E402
 
 QUIET = ".tran 20n 90u 0 50n"
+# The ripple pair at reltol 1e-4, not the configuration's 3e-4: at 3e-4 the ripple record at slow
+# stopped with 'timestep too small' at node avdd (CI run 5), and the pair holds a response of
+# about 60 uV (doc/design-notes.md, "CI time").
+PAIR = ".options reltol=1e-4"
 NOTCH_QUIET = ".tran 20n 45u 0 50n"     # the ringing record's length, VIN quiet (ringing.inc
                                         # would set vstep = 0.1 after the record's own .param)
 
 
 def main():
     raws = side_by_side([("psrr_step", {"vstep": 0.1}, RINGING),
-                         ("psrr_ripple", {"psr_amp": 0.02}, QUIET),
-                         ("psrr_quiet", {}, QUIET),
+                         ("psrr_ripple", {"psr_amp": 0.02}, QUIET, None, PAIR),
+                         ("psrr_quiet", {}, QUIET, None, PAIR),
                          ("modes_1", {"mode": 1, "vstep": 0.1}, RINGING),
                          ("modes_2", {"mode": 2, "vstep": 0.1}, RINGING),
                          ("modes_3", {"mode": 3, "vstep": 0.1}, RINGING),

@@ -20,13 +20,15 @@ NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 RINGING = "ringing"          # the tran of benches/ringing.inc: the ringing record of `typical`
 
 
-def deck(name, params, tran, header):
-    """The deck text of one record; tran is a .tran card or RINGING."""
+def deck(name, params, tran, header, options=""):
+    """The deck text of one record; tran is a .tran card or RINGING; options, an .options card
+    after the corner's (the later one wins)."""
     sets = "\n".join(f".param {key}={value}" for key, value in params.items())
     if tran == RINGING:
         tran = f".include {ROOT}/benches/ringing.inc"
     return f"""flagic record {name}: {', '.join(f'{k} = {v}' for k, v in params.items())}
 {header}
+{options}
 .include {NETLIST}
 .include {ROOT}/cells/flagic.spice
 .include {ROOT}/benches/fixture.inc
@@ -57,25 +59,26 @@ def simulate(name, text):
     return text
 
 
-def record(name, params, tran=RINGING, header=None):
+def record(name, params, tran=RINGING, header=None, options=""):
     """Simulate one record; return its raw file (exit on failure)."""
     raw = RUN / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    simulate(name, deck(name, params, tran, HEADER if header is None else header))
+    simulate(name, deck(name, params, tran, HEADER if header is None else header, options))
     if not raw.exists():
         sys.exit(f"records: the simulation of {name} wrote no {raw.name}")
     return raw
 
 
-SIDE_BY_SIDE = 3     # records of one bench at once: signoff runs eight benches at once, and
+SIDE_BY_SIDE = 4     # records of one bench at once: signoff runs eight benches at once, and
                      # psrr's seven records side by side at four corners put 37 runs on 8 cores
                      # (CI run 4, stopped at 14 minutes: pm at slow_hot would have run past
-                     # its limit)
+                     # its limit); four lets psrr's step and mode records run beside its
+                     # ripple pair, which is twice as long
 
 
 def side_by_side(jobs):
-    """Run records (name, params, tran[, header]), at most SIDE_BY_SIDE at once, in the order
-    given; return their raw files in that order."""
+    """Run records (name, params, tran[, header[, options]]), at most SIDE_BY_SIDE at once, in
+    the order given; return their raw files in that order."""
     with ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
         return list(pool.map(lambda job: record(*job), jobs))
 

@@ -32,11 +32,13 @@ switches' gates and n-wells run from a switch rail (VSW) that follows VCM, not A
    n5 ──CXA───────────┼── each end to VIN or VCM through its selector in flagic_mode
    n5 ──CXB───────────┤
    n3 ──FBR4──────────┘
-   n3 ──CD── VCM,  n5 ──CE── VCM   (equal: damp the half-clock pattern, keep the notch)
+   n3 ──CD── VCM,  n5 ──CE── VCM   (CD damps the half-clock pattern; CE = CD + 14u balances
+                                    n5 against n3 for the notch)
 ```
 
-w0 = G/C with G = 4 fclk C_R and C_R = (F + 1) C_Ru; 1/Q = Cx/C with Cx = 104u + 2u x code and
-C = 535u (u = one 5.7 x 5.7 um cap_cmim unit, C_Ru = 2u).
+w0 = G/C with G = 4 fclk C_R and C_R = (F + 1) C_Ru; 1/Q = Cx/C with Cx = 90u + 2u x code (the
+fixed parts of CXA and CXB, 45u each, and the Q bits), CE - CD = 14u damping like 14u more of Cx,
+and C = 535u (u = one 5.7 x 5.7 um cap_cmim unit, C_Ru = 2u).
 
 ## Results
 
@@ -88,8 +90,9 @@ layout_flagic_fbr.png, layout_flagic_fbrh.png).
 Two commands set up and run everything on a fresh machine (Debian with the machine's EDA tools:
 ngspice 45, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`):
 
-    make typical      # installs the flagic tool, simulates the whole filter at typical
-                      # (band-pass, 20 kHz, Q = 4, a step), prints f0 and Q (about 10 minutes)
+    make typical      # installs the flagic tool, draws and extracts the core, simulates the
+                      # whole filter at typical (band-pass, 20 kHz, Q = 4, a step), prints f0
+                      # and Q (about 6 minutes; its elapsed time every 30 s)
     make test         # pytest on the flagic tool, draws the core (make layout), then
                       # `signoff run` on every configuration in signoff/
 
@@ -106,6 +109,7 @@ The tool (Python, numpy and scipy), each command printing `name = number` lines:
     flagic psr step.raw ripple.raw quiet.raw          gain_vin_db, gain_avdd_db, psr_db
     flagic psr-scale ripple.raw ripple2.raw quiet.raw psr_scale_db (linearity check)
     flagic thd thd.raw                                thd_dbc, fundamental_mv
+    flagic overload overload.raw                      node swings of an overload step (R7)
     flagic modes bp.raw lp.raw hp.raw notch.raw [--notch-quiet q.raw]
                                                       each mode's poles, gains, patterns; notch depth
 
@@ -128,7 +132,8 @@ signoff/pending, which lists every row not yet met and every part not yet built.
 - `layout/`: one Magic Tcl script a drawn cell (op-amp, bias, FBR, half FBR), their shared
   drawing helpers (procs.tcl) and the PNG script.
 - `benches/`: plain ngspice decks and the command benches (trim; psrr, which also runs the step
-  in every mode) with their shared record runner (records.py).
+  in every mode; pm, the held-clock loops with their DC start) with their shared record runner
+  (records.py).
 - `flagic/`: the Python tool (with flagic.fingers, which merges the parallel fingers of an
   extracted netlist for the whole-filter benches); `tests/`: its tests, with their generators in `tests/cases/` and
   the planted faults in `tests/faults/`.
