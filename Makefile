@@ -8,6 +8,9 @@
 #   make layout lvs pex    draw the core in Magic (layout/*.tcl), check DRC and LVS, extract
 #                          (build/pex: the whole-filter benches' netlists, fingers merged)
 #                          and re-run each drawn block's row (signoff/<cell>.toml)
+#   make logic | flow      the control logic's Icarus benches; its OpenROAD flow (build/flow)
+#   make model             the real-number model over every code and response: doc/model_*.png
+#   make codes             the transistors' f0 at F = 0, 3, 7 at every corner beside the model's
 #   make test              the tool's tests (pytest), then `signoff run` on every configuration
 #
 # `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
@@ -20,7 +23,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM = signoff sim signoff/flagic.toml
 
-.PHONY: help setup typical trim thd noise pm psrr idd startup pytest signoff test clean
+.PHONY: logic flow model codes help setup typical trim thd noise pm psrr idd startup pytest signoff test clean
 .PHONY: layout layout-png lvs pex pex-netlists
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -60,6 +63,28 @@ trim: build/.setup layout pex-netlists
 
 thd noise pm psrr idd startup: build/.setup layout pex-netlists
 	$(call sim_with_progress,$@ --corner $(CORNER) --samples 0,$@)
+
+# The control logic: its Icarus benches around the model, and its stock OpenROAD flow.
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	bash flow/run.sh
+
+# The real-number model (model/flagic_model.sv at its tt defaults) over every F code, Q code and
+# response: doc/model_responses.png, doc/model_f0_codes.png, doc/model_q_trim.png (Icarus, 30 s).
+model: build/.setup
+	$(PYTHON) model/curves.py
+
+# The transistors' f0 at F = 0, 3 and 7 beside the model's (design review R4), one corner after
+# another (bench codes, benches/model.py --codes 0 3 7): about an hour of CPU a corner, recorded
+# in build/codes_CORNER.log, not in CI.
+CODES_CORNERS ?= tt slow slow_hot fast
+codes: build/.setup layout pex-netlists
+	@for c in $(CODES_CORNERS); do \
+	  $(SIM) codes --corner $$c --samples 0 > build/codes_$$c.log 2>&1; rc=$$?; \
+	  tail -3 build/codes_$$c.log; [ $$rc -eq 0 ] || exit $$rc; \
+	done
 
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests
