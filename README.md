@@ -53,6 +53,14 @@ verdict and time were not recorded in this session (doc/design-notes.md, "CI run
 previous landing run (of commit 88aab98) passed in 7151 s. Nothing here comes from the model,
 which is not built yet. signoff/pending lists every row not met or not shown, with its reason.
 
+Latest: CI run 6, a clean clone of 5f79903 (2026-12-25), was green (SIGNOFF OPEN, every drawn
+cell PASS, the bias fault caught) in 2772 s, 1.2 minutes over the 45-minute budget. Its figures:
+trimmed f0 20042.3 / 19971.6 / 19960.3 / 20129.1 Hz and Q 3.984 / 3.973 / 3.971 / 3.992 at tt /
+slow / slow_hot / fast; psr 54.22 / 59.76 / 58.26 / 47.84 dB; low-pass pattern 0.456 / 0.382 /
+0.391 / 0.537 mV (missed at fast, pending). In CI run 5, pm read every one of its 32 loops at
+every corner: 62.51 / 63.89 / 61.84 / 59.88 deg, no .op off VCM by more than 0.83 mV. The table
+below is CI run 3's, kept for the rows those runs did not change.
+
 | row | figure | limit | result | run |
 |---|---|---|---|---|
 | typical_f0 | f0, band-pass, F = 7, Q code 16, tt | 19.4 to 20.6 kHz | **20042.3 Hz**, Q = 3.980 | typical, tt, extracted, CI run 3 |
