@@ -24,7 +24,7 @@ from records import RINGING, figures, side_by_side  # noqa: E402
 QUIET = ".tran 20n 90u 0 50n"
 # The ripple pair at reltol 1e-4, not the configuration's 3e-4: at 3e-4 the ripple record at slow
 # stopped with 'timestep too small' at node avdd (CI run 5), and the pair holds a response of
-# about 60 uV (doc/design-notes.md, "CI time").
+# about 60 uV (doc/design-notes.md, "CI runs 4 and 5").
 PAIR = ".options reltol=1e-4"
 NOTCH_QUIET = ".tran 20n 45u 0 50n"     # the ringing record's length, VIN quiet (ringing.inc
                                         # would set vstep = 0.1 after the record's own .param)
