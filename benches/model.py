@@ -14,7 +14,7 @@ The model's parameters come from this corner, each from a block run or the simul
     extracted A-B coupling; cells/flagic.spice: the wire estimates at n3, n4, n5.
 The model runs in Icarus (model/flagic_model_run.sv) and writes model.raw, an ngspice raw file
 that `flagic ring` fits as it fits the transistors' record; the transistor record is the ringing
-record of `make typical` (benches/records.py, 45 us) at this corner.
+record of benches/ringing_fit.inc (the step of `make typical`, 35 us) at this corner.
 
 Prints, as `name = number`. From the model (its name starts with model_): model_f0_hz, model_q,
 model_settle_residual (the largest element of the op-amps' half-clock residual matrix),
@@ -25,7 +25,7 @@ it was given: model_a0_db, model_gbw_hz, model_cin_ff, model_cu_ff, model_kg_f7,
 Their agreement: f0_error_pct = 100 |model_f0_hz - f0_hz| / f0_hz (row model_f0), q_error_pct.
 
 With --codes 0 3 7 (make codes): the same at each F code (records at most --jobs side by side), the FBR factor measured at each code
-and each record long enough for its fit (5 us + 40 us x 8 / (F + 1)): f0_hz_F<c>, q_F<c> (the
+and each record long enough for its fit (5 us + 30 us x 8 / (F + 1)): f0_hz_F<c>, q_F<c> (the
 transistors), model_f0_hz_F<c>, model_q_F<c>, f0_error_pct_F<c>.
 
 Exits non-zero when a simulation or a fit fails.
@@ -39,7 +39,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from records import HEADER, NETLIST, RINGING, ROOT, RUN, figures, record, simulate  # noqa: E402
+from records import FIT_RINGING, HEADER, NETLIST, ROOT, RUN, figures, record, simulate  # noqa: E402
 
 FCLK = 1e6
 FIT = ("--fs", "1e6")
@@ -48,9 +48,9 @@ TSTEP_US = 5.0
 
 
 def tstop_us(code):
-    """Record length at code F: 45 us at F = 7 (benches/ringing.inc), the same share of a
+    """Record length at code F: 35 us at F = 7 (benches/ringing_fit.inc), the same share of a
     period at the lower codes."""
-    return TSTEP_US + 40.0 * 8 / (code + 1)
+    return TSTEP_US + 30.0 * 8 / (code + 1)
 
 
 # ---- SPICE text ----
@@ -266,10 +266,10 @@ PLATES = "\n+ ".join(" ".join(f"v(xdut.xcore.xfbr{n}.{p}{g})={{vcm}}" for p in "
 
 
 def transistors(code):
-    """The transistors' ringing record at code F: the 100 mV step of benches/ringing.inc."""
+    """The transistors' ringing record at code F: the 100 mV step of benches/ringing_fit.inc."""
     params = dict(BANDPASS, fcode=code)
     if code == 7:
-        return record("model_ringing", params, RINGING)
+        return record("model_ringing", params, FIT_RINGING)
     params["vstep"] = 0.1
     return record(f"model_ringing_f{code}", params,
                   f".nodeset {PLATES}\n.tran 20n {tstop_us(code):g}u 0 50n",
@@ -291,10 +291,12 @@ def main():
     if fixed.pop("CXBF_U") != fixed["CXF_U"]:
         sys.exit("model: the fixed parts of CXA and CXB differ; the model takes them equal")
 
-    # the block runs (under a minute), then the transistor records, at most --jobs side by side
-    opamp, fbr = opamp_run(), fbr_run(codes)
+    # the transistor records (at most --jobs side by side) start first, the block runs (under a
+    # minute) beside them
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(codes)))) as pool:
-        raws = list(pool.map(transistors, sorted(codes)))
+        records = pool.map(transistors, sorted(codes))
+        opamp, fbr = opamp_run(), fbr_run(codes)
+        raws = list(records)
     raws = [raws[sorted(codes).index(c)] for c in codes]
 
     cu = fbr[f"cunit_{codes[0]}"]

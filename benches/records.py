@@ -3,13 +3,17 @@
 Each record is the fixture of every whole-filter deck (benches/fixture.inc and filter.inc) with
 the kit's corner from $SIGNOFF_HEADER (or a header given), the cells from $SIGNOFF_NETLIST, a few
 .param overrides and a transient; it writes NAME.raw with v(vout) and v(vin) into $SIGNOFF_DIR.
-Records of one bench run side by side, at most SIDE_BY_SIDE at once, one ngspice thread each.
-A failed simulation exits non-zero, naming its log.
+Records of one bench run side by side, at most SIDE_BY_SIDE at once, one ngspice thread each,
+and no record starts while the machine already runs as many ngspice runs as it has cores (signoff
+runs several benches at once, and its plain decks run ngspice too). A failed simulation exits
+non-zero, naming its log.
 """
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,14 +22,15 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 HEADER = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else ""
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 RINGING = "ringing"          # the tran of benches/ringing.inc: the ringing record of `typical`
+FIT_RINGING = "ringing_fit"  # benches/ringing_fit.inc: shorter, for a fit of f0 and Q alone
 
 
 def deck(name, params, tran, header, options=""):
-    """The deck text of one record; tran is a .tran card or RINGING; options, an .options card
-    after the corner's (the later one wins)."""
+    """The deck text of one record; tran is a .tran card, RINGING or FIT_RINGING; options, an
+    .options card after the corner's (the later one wins)."""
     sets = "\n".join(f".param {key}={value}" for key, value in params.items())
-    if tran == RINGING:
-        tran = f".include {ROOT}/benches/ringing.inc"
+    if tran in (RINGING, FIT_RINGING):
+        tran = f".include {ROOT}/benches/{tran}.inc"
     return f"""flagic record {name}: {', '.join(f'{k} = {v}' for k, v in params.items())}
 {header}
 {options}
@@ -44,6 +49,37 @@ write {name}.raw v(vout) v(vin)
 """
 
 
+CORES = len(os.sched_getaffinity(0))
+LAUNCH_LOCK = ROOT / "build" / "ngspice-launch.lock"   # one launcher at a time checks the count
+
+
+def is_ngspice(pid):
+    try:
+        return Path(f"/proc/{pid}/comm").read_text().strip() == "ngspice"
+    except OSError:
+        return False
+
+
+def ngspice_runs():
+    """ngspice processes running on this machine now."""
+    return sum(is_ngspice(pid) for pid in filter(str.isdigit, os.listdir("/proc")))
+
+
+def start_ngspice(deck_name, out):
+    """Start `ngspice -b DECK` in the run folder once fewer ngspice runs than cores are running
+    (one launcher at a time checks and starts, and the new run is counted before the next)."""
+    LAUNCH_LOCK.parent.mkdir(parents=True, exist_ok=True)
+    with LAUNCH_LOCK.open("w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        while ngspice_runs() >= CORES:
+            time.sleep(2)
+        run = subprocess.Popen(["ngspice", "-b", deck_name], cwd=RUN, stdout=out,
+                               stderr=subprocess.STDOUT)
+        while run.poll() is None and not is_ngspice(run.pid):
+            time.sleep(0.05)
+    return run
+
+
 def simulate(name, text):
     """Run one deck as NAME.sp in the run folder, one ngspice thread; return its log's text
     (exit naming the log when the simulation fails)."""
@@ -51,10 +87,9 @@ def simulate(name, text):
     path.write_text(text)
     log = RUN / f"{name}.log"
     with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, stdout=out,
-                              stderr=subprocess.STDOUT)
+        returncode = start_ngspice(path.name, out).wait()
     text = log.read_text(errors="replace")
-    if done.returncode or re.search(r"^\s*Error", text, flags=re.M):
+    if returncode or re.search(r"^\s*Error", text, flags=re.M):
         sys.exit(f"records: the simulation of {name} failed (see {log})")
     return text
 

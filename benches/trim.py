@@ -9,15 +9,15 @@ conditions are the trim's and the code is 16, the code-16 record is the verify r
 is simulated twice). Prints f0_hz and q of the verify record, q_code, q_predicted and
 q_untrimmed (Q of the code-16 record: the untrimmed filter).
 
-Every record is the ringing record of `make typical` (benches/records.py). Exits non-zero when a
-simulation or a fit fails.
+Every record is the fit's ringing record (benches/ringing_fit.inc: the step of `make typical`,
+35 us). Exits non-zero when a simulation or a fit fails.
 """
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from records import HEADER, RINGING, figures, record, side_by_side  # noqa: E402
+from records import FIT_RINGING, HEADER, figures, record, side_by_side  # noqa: E402
 
 CODES = (16, 6)          # the nominal code (untrimmed Q is a record) and one well below it
 TARGET_Q = 4.0
@@ -33,7 +33,7 @@ def at_trim_conditions(header):
 
 def main():
     trim_header = at_trim_conditions(HEADER)
-    raws = side_by_side([(f"trim_q{code}", {"qcode": code}, RINGING, trim_header)
+    raws = side_by_side([(f"trim_q{code}", {"qcode": code}, FIT_RINGING, trim_header)
                          for code in CODES])
     untrimmed = figures(["flagic", "ring", raws[0], *FIT])
     solved = figures(["flagic", "trim", *raws, "--codes", *map(str, CODES),
@@ -42,7 +42,7 @@ def main():
     if code == CODES[0] and trim_header == HEADER:
         verify = untrimmed
     else:
-        verify = figures(["flagic", "ring", record("verify", {"qcode": code}, RINGING), *FIT])
+        verify = figures(["flagic", "ring", record("verify", {"qcode": code}, FIT_RINGING), *FIT])
     print(f"f0_hz = {verify['f0_hz']}")
     print(f"q = {verify['q']}")
     print(f"q_code = {code}")

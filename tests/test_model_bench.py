@@ -1,5 +1,6 @@
 """benches/model.py: what it reads from the simulated netlist (no simulation)."""
 
+import re
 import sys
 
 import pytest
@@ -44,5 +45,9 @@ Cw1 A
 
 
 def test_record_lengths():
-    assert bench.tstop_us(7) == pytest.approx(45.0)
-    assert bench.tstop_us(0) == pytest.approx(325.0)
+    # F = 7 is the fit's ringing record (benches/ringing_fit.inc); F = 0 the same share of its
+    # eight times longer period after the step
+    tran = re.search(r"^\.tran \S+ (\d+)u", (ROOT / "benches/ringing_fit.inc").read_text(), re.M)
+    assert bench.tstop_us(7) == pytest.approx(float(tran.group(1)))
+    assert bench.tstop_us(0) - bench.TSTEP_US == pytest.approx(8 * (bench.tstop_us(7) - bench.TSTEP_US))
+    assert bench.tstop_us(0) == pytest.approx(245.0)
