@@ -77,8 +77,11 @@ Design review of the plan
      - opamp at the crossings (doc/crossings.md): A0 >= 80.7 dB, swing >= 1.3 V where the bench
        ran. benches/overload.sp and flagic overload at slow: the full-scale notch step holds
        the op-amp inputs at +539 mV (as the mode table says), outputs within +/- 0.6 V; the
-       1 V low-pass and high-pass steps stopped with 'timestep too small' (reltol 3e-4),
-       not recorded yet (pending review-r7-overload). THD -71.91 / -73.08 / -72.87 dBc at
+       1 V low-pass step (reltol 1e-4) drives VOUT to the rail and the inputs to +1209 mV for
+       as long as VIN stays up (DC gain 1); the 1 V high-pass step (reltol 1e-4, sim) takes
+       the outputs out of VCM +/- 0.6 V for 58 us, back for good 112.6 us after the step,
+       the inputs to +924 mV and then towards VCM + 0.5 V (VIN/2 at DC) while VIN stays up.
+       THD -71.91 / -73.08 / -72.87 dBc at
        slow / slow_hot / fast (doc/design-notes.md, "Review runs R7 and R14")
    * - R8
      - start-up row passes with a dead start-up
