@@ -14,5 +14,6 @@ let ia = -1e6*iavdd
 let idv = -1e6*idvdd
 echo "iavdd_ua = $&ia"
 echo "idvdd_ua = $&idv"
+rusage time tranpoints
 .endc
 .end

@@ -87,7 +87,10 @@ def simulate(name, text):
     path.write_text(text)
     log = RUN / f"{name}.log"
     with log.open("w") as out:
-        returncode = start_ngspice(path.name, out).wait()
+        run = start_ngspice(path.name, out)
+        _, status, usage = os.wait4(run.pid, 0)
+        out.write(f"records: {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU\n")
+    returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     if returncode or re.search(r"^\s*Error", text, flags=re.M):
         sys.exit(f"records: the simulation of {name} failed (see {log})")

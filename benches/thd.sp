@@ -16,5 +16,6 @@ flagic thd: 500 mVpp at 20 kHz on VIN, band-pass, F = 7, Q code 16 (make thd; st
 .control
 run
 write thd.raw v(vout) v(vin)
+rusage time tranpoints
 .endc
 .end

@@ -9,5 +9,6 @@ flagic typical: the whole filter, band-pass, F = 7 (20 kHz), Q code 16 (Q = 4), 
 .control
 run
 write typical.raw v(vout) v(vin)
+rusage time tranpoints
 .endc
 .end
