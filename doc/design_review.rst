@@ -68,8 +68,11 @@ Design review of the plan
        corner and the mismatch samples in the CI run (README)
    * - R6
      - model on F(s) disagrees
-     - not yet: the model comes with the next issue (pending model, flagic:spec:model_f0)
-     - not yet
+     - model/flagic_model.sv, the half-clock charge equations with each op-amp's A0 and
+       settling residual, each FBR's effective capacitance and the node strays, its parameters
+       from block runs at the corner (benches/model.py, row model_f0)
+     - model's f0 within 0.100 % of the transistors' at tt (sim, 35 us records); Q 1.27 %
+       under the transistors' and the notch not predicted (pending model-notch)
    * - R7
      - input overload in low-pass, high-pass, notch
      - pin table's input ranges; opamp bench (A0 at VCM +/- 0.3 V, swing), thd bench (fit of

@@ -1,7 +1,7 @@
 // ============================================================================================
 // flagic_model: real-number model of the flagic GIC biquad, one half clock a step
 // ============================================================================================
-// Ports are those of the issue (real ports: Icarus 13 takes them; no $realtobits needed):
+// Ports are the filter's pins (real ports: Icarus 13 takes them; no $realtobits needed):
 //   clk   the filter clock CLK, 1 MHz, 50 %: phase 1 while high
 //   mode  MODE: 00 band-pass, 01 low-pass, 10 high-pass, 11 notch
 //   f     F: f0 = 2.5 kHz x (F + 1)

@@ -49,7 +49,7 @@ wire loads; "sim" is `signoff sim signoff/flagic.toml BENCH --corner C` of the c
 "CI run 3" is the clean-clone `.ci/run` of commit f5f82af (2026-12-24). That run was overloaded
 (25 to 30 simulations on 8 cores: each psrr bench ran its seven records side by side beside
 about eight other bench runs), pm ran past its time limit at tt, slow and slow_hot, and its
-verdict and time were not recorded in this session (doc/design-notes.md, "CI run 3"). The
+verdict and time were not recorded (doc/design-notes.md, "CI run 3"). The
 previous landing run (of commit 88aab98) passed in 7151 s. Nothing here comes from the model,
 which is not built yet. signoff/pending lists every row not met or not shown, with its reason.
 
