@@ -75,6 +75,19 @@ XW3B k3p1b 0 cparasitic c=100f
 XW3C k3p2 0 cparasitic c=100f
 XW3D k3p2b 0 cparasitic c=100f
 
+* The DC point before the transient: the clock generator's state with CK low (phase 2, every
+* group on at F = 7) and VSW at its DC level (VCM + 1.06 to 1.10 V over the corners) as
+* nodesets. Without them every direct method fails at slow and only ngspice's transient op
+* reaches the point, or not, depending on the rail's capacitors (doc/design-notes.md,
+* "Switch rail, start-up coupling").
+.nodeset v(vsw)={vcm+1.07}
+.nodeset v(k0p1)=0 v(k0p1b)={vcm+1.07} v(k0p2)={vcm+1.07} v(k0p2b)=0
+.nodeset v(k1p1)=0 v(k1p1b)={vcm+1.07} v(k1p2)={vcm+1.07} v(k1p2b)=0
+.nodeset v(k2p1)=0 v(k2p1b)={vcm+1.07} v(k2p2)={vcm+1.07} v(k2p2b)=0
+.nodeset v(k3p1)=0 v(k3p1b)={vcm+1.07} v(k3p2)={vcm+1.07} v(k3p2b)=0
+.nodeset v(xclk.ckb)={vdd} v(xclk.x1)={vdd} v(xclk.x1a)=0 v(xclk.d1)={vdd} v(xclk.ph1)=0
+.nodeset v(xclk.x2)=0 v(xclk.x2a)={vdd} v(xclk.d2)=0 v(xclk.ph2)={vdd}
+
 .options method=gear reltol=1e-4
 .save v(ck) v(k0p1) v(k0p1b) v(k0p2) v(k0p2b) v(k1p1) v(k1p1b) v(k1p2) v(k1p2b)
 + v(k2p1) v(k2p1b) v(k2p2) v(k2p2b) v(k3p1) v(k3p1b) v(k3p2) v(k3p2b) i(VICK) v(vsw)

@@ -5,7 +5,9 @@
 * of MF and of the diodes MD1, MD2 at X, so MD1 carries IB - I(MF) and M2 returns K = 40 times
 * that to VSW: a falling VSW turns MF down and M2 up. The rail draws IB plus what its load
 * takes, and VSW moves with IB's supply dependence through MF's gm alone. The drivers take
-* their edge charge from CD. MU holds VSW at AVDD until the bias runs (RUN high).
+* their edge charge from CD. MU holds VSW at AVDD until the bias runs (RUN high). Below MU's
+* threshold (AVDD under about 0.9 V at slow) nothing conducts: CD, on AVDD, then carries VSW up
+* with AVDD from 0 V, above VCM (AVDD/2) through the ramp.
 .subckt flagic_vsw VCM VSW IB RUN AVDD AVSS
 * MK: cascode of the bias sink, gate at the clean VCM: IB's drain no longer follows AVDD
 XMK  X VCM IB AVSS sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
@@ -23,7 +25,8 @@ XM2  VSW G AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=3
 * MU: power-up pull-up, off once RUN is high; wide, so VSW leaves AVSS early in the ramp
 XMU  VSW RUN AVDD AVDD sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * CD: rail decoupling, 32 x 32u x 32u (about 50 pF): holds the phase-on edges, which take
-* several pC at once, within a tenth of VSW
-XCD  VSW AVSS cap_cmim w=32u l=32u m=32
-XCPCD AVSS AVSS cparasitic c=400f
+* several pC at once, within a tenth of VSW; to AVDD, bottom plate there, so that VSW ramps
+* with AVDD while MU is below its threshold
+XCD  VSW AVDD cap_cmim w=32u l=32u m=32
+XCPCD AVDD AVSS cparasitic c=400f
 .ends flagic_vsw

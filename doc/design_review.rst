@@ -161,8 +161,10 @@ Review of the changes after the first circuit
      - -0.40 V at tt, at AVDD 0.85 V (below the pull-up's threshold), -0.46 V worst at the
        crossings; the rail leads from AVDD = 1 V on (doc/design-notes.md). Second cut of the
        rail (a current-mirror loop, 50 pF): -0.389 / -0.449 / -0.378 / -0.324 V at tt / slow /
-       slow_hot / fast (sim); slow stays beyond the bench's -0.4 V guide (pending
-       startup-margin-slow)
+       slow_hot / fast (sim). CD moved to AVDD, so that VSW ramps with AVDD below the pull-up's
+       threshold: -9.4e-07 / -9.1e-07 / -9.2e-07 / -9.5e-07 V (the ramp's first point; sim).
+       Ramps of 1 ms still reach -0.66 V at slow once RUN releases the pull-up (pending
+       startup-slow-ramp; doc/design-notes.md, "Switch rail, start-up coupling")
    * - R14
      - records that differ in more than the quantity measured
      - psrr: step, ripple and quiet records; flagic psr (difference, poles from the step minus

@@ -85,7 +85,8 @@ before CE was balanced against the strays and the op-amps' GBW (R12). The drawn 
 94.5 x 51.4 um with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
 (`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half
 FBR 59.8 x 76.0 um, effective conductance 1.033 to 1.047 of the ideal. The switch rail rejects
-AVDD by 34.7 to 38.7 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim).
+AVDD by 34.3 to 36.8 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim); through
+the 10 us power-up ramp VSW stays above VCM and the op-amp outputs at every corner (startup, sim).
 doc/crossings.md holds the block benches at the crossings of the supply and temperature ranges.
 
 ![band-pass step at typical](doc/typical_step.png)
