@@ -4,6 +4,9 @@ flagic idd: mean AVDD current, clock running, band-pass, F = 7, Q code 16
 .include cells/flagic.spice
 .include benches/fixture.inc
 .include benches/filter.inc
+* reltol 1e-4, as the typical deck: signoff runs this deck itself, so no record of it can run
+* again after a stop at the phase-2 edge (doc/design-notes.md, "The stops at the phase-2 edge")
+.options reltol=1e-4
 .save v(vout) i(vavdd) i(vdvdd)
 .tran 20n 25u 0 50n
 .control

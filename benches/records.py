@@ -80,9 +80,15 @@ def start_ngspice(deck_name, out):
     return run
 
 
-def simulate(name, text):
+STOP = "Timestep too small"
+TIGHT = ".options reltol=1e-4"   # ran every record that the whole-filter decks' 3e-4 stopped
+RERUN = []                       # records that ran again at TIGHT, in this process
+
+
+def simulate(name, text, may_stop=False):
     """Run one deck as NAME.sp in the run folder, one ngspice thread; return its log's text
-    (exit naming the log when the simulation fails)."""
+    (exit naming the log when the simulation fails). With may_stop, a run that ngspice stopped
+    with 'timestep too small' returns None instead."""
     path = RUN / f"{name}.sp"
     path.write_text(text)
     log = RUN / f"{name}.log"
@@ -92,16 +98,26 @@ def simulate(name, text):
         out.write(f"records: {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU\n")
     returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
+    if may_stop and STOP in text:
+        return None
     if returncode or re.search(r"^\s*Error", text, flags=re.M):
         sys.exit(f"records: the simulation of {name} failed (see {log})")
     return text
 
 
 def record(name, params, tran=RINGING, header=None, options=""):
-    """Simulate one record; return its raw file (exit on failure)."""
+    """Simulate one record; return its raw file (exit on failure). A record that ngspice stops
+    with 'timestep too small' at the configuration's reltol runs again at TIGHT (its first log
+    kept as NAME.stopped.log; doc/design-notes.md, "The stops at the phase-2 edge")."""
     raw = RUN / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    simulate(name, deck(name, params, tran, HEADER if header is None else header, options))
+    header = HEADER if header is None else header
+    if simulate(name, deck(name, params, tran, header, options), may_stop=TIGHT not in options) is None:
+        (RUN / f"{name}.log").rename(RUN / f"{name}.stopped.log")
+        print(f"records: {name} stopped with '{STOP}'; run again with {TIGHT}", file=sys.stderr)
+        RERUN.append(name)
+        raw.unlink(missing_ok=True)
+        simulate(name, deck(name, params, tran, header, f"{options}\n{TIGHT}"))
     if not raw.exists():
         sys.exit(f"records: the simulation of {name} wrote no {raw.name}")
     return raw
