@@ -116,10 +116,13 @@ build/pex/%.spice: build/layout/%.gds signoff/%.toml flagic/fingers.py
 	$(PYTHON) -m flagic.fingers build/extracted/$*.spice $@
 
 # Each configuration in signoff/, whole; its wall time is printed. SIGNOFF FAIL or ERROR fails.
+# Twice as many bench runs as cores: a command bench's records wait for a free core
+# (benches/records.py), so the benches must be started for their records to queue.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 signoff: build/.setup layout pex-netlists
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
+	  signoff run -j $(JOBS) $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
 	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 

@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -51,6 +52,7 @@ write {name}.raw v(vout) v(vin)
 
 CORES = len(os.sched_getaffinity(0))
 LAUNCH_LOCK = ROOT / "build" / "ngspice-launch.lock"   # one launcher at a time checks the count
+QUEUE = ROOT / "build" / "ngspice-queue"   # a ticket a waiting record: the longest starts first
 
 
 def is_ngspice(pid):
@@ -65,19 +67,49 @@ def ngspice_runs():
     return sum(is_ngspice(pid) for pid in filter(str.isdigit, os.listdir("/proc")))
 
 
-def start_ngspice(deck_name, out):
+def length_us(text):
+    """A deck's simulated time in us (its .tran's stop, or its ringing include's), the weight
+    of its place in the queue; a deck without a transient (pm's .op and .ac) counts as 50 us."""
+    for inc in re.findall(r"^\.include (\S+/ringing\w*\.inc)$", text, flags=re.M):
+        text += Path(inc).read_text()
+    stops = re.findall(r"^\.tran\s+\S+\s+([0-9.]+)u", text, flags=re.M)
+    return max(map(float, stops), default=50.0)
+
+
+def first_in_queue(ticket):
+    """Whether ticket is the longest record waiting (tickets of ended processes are dropped)."""
+    for other in sorted(QUEUE.iterdir()):
+        if other.name == ticket.name:
+            return True
+        if not Path(f"/proc/{other.name.split('-')[1]}").exists():
+            other.unlink(missing_ok=True)
+            continue
+        return False
+    return False
+
+
+def start_ngspice(deck_name, out, weight):
     """Start `ngspice -b DECK` in the run folder once fewer ngspice runs than cores are running
-    (one launcher at a time checks and starts, and the new run is counted before the next)."""
-    LAUNCH_LOCK.parent.mkdir(parents=True, exist_ok=True)
-    with LAUNCH_LOCK.open("w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        while ngspice_runs() >= CORES:
-            time.sleep(2)
-        run = subprocess.Popen(["ngspice", "-b", deck_name], cwd=RUN, stdout=out,
-                               stderr=subprocess.STDOUT)
-        while run.poll() is None and not is_ngspice(run.pid):
-            time.sleep(0.05)
-    return run
+    and no longer record (weight, in simulated us) waits, across every bench on this machine:
+    signoff runs several benches at once, and the longest records first leave the shortest
+    tail. One launcher at a time checks and starts, and the new run is counted before the
+    next."""
+    QUEUE.mkdir(parents=True, exist_ok=True)
+    ticket = QUEUE / f"{1e6 - weight:011.3f}-{os.getpid()}-{threading.get_ident()}-{time.time():.6f}"
+    ticket.touch()
+    try:
+        while True:
+            with LAUNCH_LOCK.open("w") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                if first_in_queue(ticket) and ngspice_runs() < CORES:
+                    run = subprocess.Popen(["ngspice", "-b", deck_name], cwd=RUN, stdout=out,
+                                           stderr=subprocess.STDOUT)
+                    while run.poll() is None and not is_ngspice(run.pid):
+                        time.sleep(0.05)
+                    return run
+            time.sleep(1)
+    finally:
+        ticket.unlink(missing_ok=True)
 
 
 STOP = "Timestep too small"
@@ -93,7 +125,7 @@ def simulate(name, text, may_stop=False):
     path.write_text(text)
     log = RUN / f"{name}.log"
     with log.open("w") as out:
-        run = start_ngspice(path.name, out)
+        run = start_ngspice(path.name, out, length_us(text))
         _, status, usage = os.wait4(run.pid, 0)
         out.write(f"records: {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU\n")
     returncode = os.waitstatus_to_exitcode(status)
