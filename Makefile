@@ -116,9 +116,10 @@ build/pex/%.spice: build/layout/%.gds signoff/%.toml flagic/fingers.py
 	$(PYTHON) -m flagic.fingers build/extracted/$*.spice $@
 
 # Each configuration in signoff/, whole; its wall time is printed. SIGNOFF FAIL or ERROR fails.
-# Twice as many bench runs as cores: a command bench's records wait for a free core
-# (benches/records.py), so the benches must be started for their records to queue.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Four times as many bench runs as cores, about all of flagic.toml's at once: a command
+# bench's records wait for a free core, the longest first (benches/records.py), so the benches
+# must be started for their records to queue.
+JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 signoff: build/.setup layout pex-netlists
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
