@@ -99,9 +99,12 @@ Design review of the plan
      - the drawn cells' fingers merged for the whole-filter benches (2.3 times less CPU); the
        ringing fit from 2.5 clocks after the step, so records of 45 us (f0 within 0.005 %, Q
        0.05 % of 65 us); psrr ripple and quiet 90 us (0.01 dB); the mode checks in psrr's
-       records; pm 32 loops; KLU; .ci/run prints each bench run's wall time
-       (doc/design-notes.md, "CI time")
-     - CI run 3's time in README (pending ci-time while over 45 minutes)
+       records; pm 32 loops; KLU; records that start only while fewer ngspice runs than
+       cores run, the longest first, with signoff starting four times as many bench runs as
+       cores; trim and model on 35 us fit records; the model fault caught by the capacitor
+       block's AC row; .ci/run prints each bench run's wall time and its records' CPU
+       (doc/design-notes.md, "CI time" and "CI time: the load, the queue and the fit records")
+     - CI run 8's time in README (ci-time in signoff/pending while over 45 minutes)
 
 Second review of the plan
 -------------------------
@@ -216,8 +219,14 @@ Repairs asked by the review of the first circuit
    * - 8
      - slow_hot stop at 25.5585 us
      - the repaired circuit's band-pass record at slow_hot ran to its end (sim of typical at
-       slow_hot, schematic: f0 19819 Hz, Q 4.015); the cause of the first stop was not found,
-       and the stop did not come back in the runs since; every slow_hot record in the CI run
+       slow_hot, schematic: f0 19819 Hz, Q 4.015). The same stop came back at reltol 3e-4 in
+       the thd record at tt and psrr's high-pass step at fast, each 45 to 60 ns after the
+       clock's fall, after the largest step of the phase-2 edge (D2 falling), down to ngspice's
+       least step; not Newton's limit, the solver, the supply bypass or the cap_cmim series
+       resistance (each removed in a copy, the stop unchanged); the device behind it is not
+       found. Every such record ran at 1e-4: a command bench's stopped record runs again at
+       1e-4 (a notch record with its twin), the typical and idd decks run at 1e-4
+       (doc/design-notes.md, "The stops at the phase-2 edge"); psrr at fast ran so (sim)
    * - 9
      - style
      - every source file has one ruled banner; labels beside the devices; sizes' reasons in
