@@ -44,50 +44,30 @@ and C = 535u (u = one 5.7 x 5.7 um cap_cmim unit, C_Ru = 2u).
 
 What each figure comes from: "extracted" is the whole filter with the drawn op-amps, bias and
 FBRs as extracted (signoff's capacitance extraction, each device's parallel fingers merged into
-one instance for the whole-filter benches) and the other blocks as schematics with estimated
-wire loads; "sim" is `signoff sim signoff/flagic.toml BENCH --corner C` of the committed circuit;
-"CI run 3" is the clean-clone `.ci/run` of commit f5f82af (2026-12-24). That run was overloaded
-(25 to 30 simulations on 8 cores: each psrr bench ran its seven records side by side beside
-about eight other bench runs), pm ran past its time limit at tt, slow and slow_hot, and its
-verdict and time were not recorded (doc/design-notes.md, "CI run 3"). The
-previous landing run (of commit 88aab98) passed in 7151 s. Nothing here comes from the model,
-which is not built yet. signoff/pending lists every row not met or not shown, with its reason.
+one instance for the whole-filter benches) and the other blocks (switch rail, capacitors, mode
+selectors, clock generator, level shifters) as schematics with estimated wire loads; signoff's
+table calls such a run "met on the schematic", since not every block is drawn. "sim" is `signoff
+sim signoff/flagic.toml BENCH --corner C` of the committed circuit. The model's figures are
+marked as the model's. signoff/pending lists every row not met and every part not built, with
+its reason.
 
-Latest: CI run 6, a clean clone of 5f79903 (2026-12-25), was green (SIGNOFF OPEN, every drawn
-cell PASS, the bias fault caught) in 2772 s, 1.2 minutes over the 45-minute budget. Its figures:
-trimmed f0 20042.3 / 19971.6 / 19960.3 / 20129.1 Hz and Q 3.984 / 3.973 / 3.971 / 3.992 at tt /
-slow / slow_hot / fast; psr 54.22 / 59.76 / 58.26 / 47.84 dB; low-pass pattern 0.456 / 0.382 /
-0.391 / 0.537 mV (missed at fast, pending). In CI run 5, pm read every one of its 32 loops at
-every corner: 62.51 / 63.89 / 61.84 / 59.88 deg, no .op off VCM by more than 0.83 mV. The table
-below is CI run 3's, kept for the rows those runs did not change.
+The table is CI run 8: a clean-clone `.ci/run` of commit 756de35 (2026-12-25 from 08:35),
+CI_RUN_8_VERDICT
 
-| row | figure | limit | result | run |
+| row | figure | limit | result (tt / slow / slow_hot / fast) | bench |
 |---|---|---|---|---|
-| typical_f0 | f0, band-pass, F = 7, Q code 16, tt | 19.4 to 20.6 kHz | **20042.3 Hz**, Q = 3.980 | typical, tt, extracted, CI run 3 |
-| f0_mismatch | f0 over 5 mismatch samples | 19.4 to 20.6 kHz | 20005.5 to 20082.9 Hz | typical, samples 1 to 5, extracted, CI run 3 |
-| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20042.3 / 19972.2 / 19960.6 / 20126.4 Hz at tt / slow / slow_hot / fast (code 16 at each) | trim, extracted, CI run 3 |
-| q_trimmed | Q after trim | 3.8 to 4.2 | 3.980 / 3.973 / 3.971 / 3.990 | trim, extracted, CI run 3 |
-| phase_margin | worst loop margin, 32 loops | >= 55 deg | 59.88 deg at fast (all 32 loops); 62.51 / 65.06 / 62.86 deg at tt / slow / slow_hot over the 28 / 6 / 5 loops run before pm's time limit | pm, extracted, CI run 3 |
-| bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner | startup, extracted bias, CI run 3 |
-| psr | gain at f0 over gain from AVDD | >= 40 dB | 54.2 / 59.8 / 58.3 / 47.9 dB at tt / slow / slow_hot / fast (fast under the 46 dB budget) | psrr, extracted, CI run 3 |
-| supply_current | mean AVDD current, tt | <= 300 uA | 197.1 uA | idd, tt, extracted, CI run 3 |
-| noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise | < 200 uVrms | 103.3 uVrms (estimate, an earlier state) | noise, tt, extracted, CI run 1 |
-| thd (stretch) | 500 mVpp, band-pass, 20 kHz | < -50 dBc | -67.0 dBc on a tt schematic record of the first repaired circuit | thd record, schematic |
-| model_f0, logic_*, flow_* | | | not built yet | - |
+ROWS
 
-Project rows (design reviews): the half-clock pattern at VOUT, band-pass, is 0.296 mV at tt and
-0.221 to 0.313 mV over the five mismatch samples (typical, CI run 3); in band-pass, low-pass,
-high-pass and notch 0.298 / 0.462 / 0.190 / 0.311 mV at tt (psrr, sim), under the 0.5 mV rows
-except low-pass at fast (0.534 mV; pending); slow 0.232 / 0.383 / 0.133 / 0.242, slow_hot
-0.241 / 0.389 / 0.136 / 0.244, fast 0.354 / 0.534 / 0.256 / 0.392 mV (psrr, CI run 3). Every mode has the shape of the mode table. The notch is
--48.9 / -42.6 / -46.0 / -51.4 dB deep at f0 at tt / slow / slow_hot / fast (psrr, CI run 3), -23.2 dB
-before CE was balanced against the strays and the op-amps' GBW (R12). The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp
-94.5 x 51.4 um with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
-(`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half
-FBR 59.8 x 76.0 um, effective conductance 1.033 to 1.047 of the ideal. The switch rail rejects
-AVDD by 34.3 to 36.8 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim); through
-the 10 us power-up ramp VSW stays above VCM and the op-amp outputs at every corner (startup, sim).
-doc/crossings.md holds the block benches at the crossings of the supply and temperature ranges.
+Project rows (design reviews), CI run 8, extracted: PROJECT
+
+The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp 94.5 x 51.4 um
+with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
+(`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half FBR
+59.8 x 76.0 um, effective conductance 1.033 to 1.047 of the ideal. The switch rail rejects AVDD
+by 34.3 to 36.8 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim); through the
+10 us power-up ramp VSW stays above VCM and the op-amp outputs at every corner (startup, CI run
+8). doc/crossings.md holds the block benches at the crossings of the supply and temperature
+ranges.
 
 ![band-pass step at typical](doc/typical_step.png)
 
