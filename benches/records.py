@@ -117,7 +117,7 @@ TIGHT = ".options reltol=1e-4"   # ran every record that the whole-filter decks'
 RERUN = []                       # records that ran again at TIGHT, in this process
 
 
-def simulate(name, text, may_stop=False):
+def simulate(name, text, may_stop=False, chain=1):
     """Run one deck as NAME.sp in the run folder, one ngspice thread; return its log's text
     (exit naming the log when the simulation fails). With may_stop, a run that ngspice stopped
     with 'timestep too small' returns None instead."""
@@ -129,7 +129,7 @@ def simulate(name, text, may_stop=False):
             out.write(f"records: {name} runs again with {TIGHT}: its first run stopped at the "
                       f"configuration's reltol (its log: {name}.stopped.txt)\n")
             out.flush()
-        run = start_ngspice(path.name, out, length_us(text))
+        run = start_ngspice(path.name, out, chain * length_us(text))
         _, status, usage = os.wait4(run.pid, 0)
         out.write(f"records: {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU\n")
     returncode = os.waitstatus_to_exitcode(status)
@@ -141,19 +141,21 @@ def simulate(name, text, may_stop=False):
     return text
 
 
-def record(name, params, tran=RINGING, header=None, options=""):
+def record(name, params, tran=RINGING, header=None, options="", chain=1):
     """Simulate one record; return its raw file (exit on failure). A record that ngspice stops
     with 'timestep too small' at the configuration's reltol runs again at TIGHT (its first log
-    kept as NAME.stopped.txt; doc/design-notes.md, "The stops at the phase-2 edge")."""
+    kept as NAME.stopped.txt; doc/design-notes.md, "The stops at the phase-2 edge"). chain: how
+    many such records the bench runs one after another from this one (its place in the queue)."""
     raw = RUN / f"{name}.raw"
     raw.unlink(missing_ok=True)
     header = HEADER if header is None else header
-    if simulate(name, deck(name, params, tran, header, options), may_stop=TIGHT not in options) is None:
+    text = deck(name, params, tran, header, options)
+    if simulate(name, text, may_stop=TIGHT not in options, chain=chain) is None:
         # signoff voids a run whose output carries ngspice's stop: the note goes in the logs
         (RUN / f"{name}.log").rename(RUN / f"{name}.stopped.txt")
         RERUN.append(name)
         raw.unlink(missing_ok=True)
-        simulate(name, deck(name, params, tran, header, f"{options}\n{TIGHT}"))
+        simulate(name, deck(name, params, tran, header, f"{options}\n{TIGHT}"), chain=chain)
     if not raw.exists():
         sys.exit(f"records: the simulation of {name} wrote no {raw.name}")
     return raw
@@ -167,7 +169,7 @@ SIDE_BY_SIDE = 4     # records of one bench at once: signoff runs eight benches 
 
 
 def side_by_side(jobs):
-    """Run records (name, params, tran[, header[, options]]), at most SIDE_BY_SIDE at once, in
+    """Run records (name, params, tran[, header[, options[, chain]]]), at most SIDE_BY_SIDE at once, in
     the order given; return their raw files in that order."""
     with ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
         return list(pool.map(lambda job: record(*job), jobs))

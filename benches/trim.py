@@ -33,7 +33,8 @@ def at_trim_conditions(header):
 
 def main():
     trim_header = at_trim_conditions(HEADER)
-    raws = side_by_side([(f"trim_q{code}", {"qcode": code}, FIT_RINGING, trim_header)
+    chain = 1 if trim_header == HEADER else 2      # the verify record follows the pair
+    raws = side_by_side([(f"trim_q{code}", {"qcode": code}, FIT_RINGING, trim_header, "", chain)
                          for code in CODES])
     untrimmed = figures(["flagic", "ring", raws[0], *FIT])
     solved = figures(["flagic", "trim", *raws, "--codes", *map(str, CODES),
