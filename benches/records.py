@@ -161,11 +161,10 @@ def record(name, params, tran=RINGING, header=None, options="", chain=1):
     return raw
 
 
-SIDE_BY_SIDE = 4     # records of one bench at once: signoff runs eight benches at once, and
-                     # psrr's seven records side by side at four corners put 37 runs on 8 cores
-                     # (CI run 4, stopped at 14 minutes: pm at slow_hot would have run past
-                     # its limit); four lets psrr's step and mode records run beside its
-                     # ripple pair, which is twice as long
+SIDE_BY_SIDE = 4     # records of one bench at once: psrr's seven records side by side at four
+                     # corners put 37 runs on 8 cores (CI run 4); the machine-wide queue now
+                     # holds the count near the cores, and four lets psrr's step and mode
+                     # records run beside its ripple pair, which is twice as long
 
 
 def side_by_side(jobs):
