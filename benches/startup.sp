@@ -15,6 +15,9 @@ flagic_bias start-up from the zero state: 10 us AVDD ramp, both op-amps and the 
 *   vsw_margin_min_v least VSW - max(VCM, O1, O2) through the run (the switches' P+ diffusions
 *                    sit at those levels; below about -0.4 V their n-wells would forward-bias)
 *   vsw_v            VSW at the end of the run
+*   vsw_margin_ramp_v  the least margin again through a 1 ms ramp of AVDD and VCM, where AVDD is
+*                    above 1 V (below it no device of the rail conducts: CD alone holds VSW
+*                    against the load); vsw_margin_ramp_all_v the same over the whole ramp
 .csparam vdd = {vdd}
 
 * supply: 0 -> vdd in 10 us, 5 Ohm source resistance (bench only)
@@ -87,5 +90,22 @@ echo "ib2_dc_ua = $ib2_dc_ua"
 echo "t_band_us = $t_band_us"
 echo "t_start_us = $t_start_us"
 echo "bias_dc_err_pct = $bias_dc_err_pct"
+* the same zero state and a 1 ms ramp: a slow supply, for VSW's margin alone (design review R13)
+let pa = vector(4)*0
+let pa[2] = 1m
+let pa[3] = vdd
+let pb = pa
+let pb[3] = vdd/2
+alter @vdds[pwl] = pa
+alter @vcms[pwl] = pb
+tran 0.5u 1.1m 0 1u uic
+let hi1 = v(vcm)
+let hi2 = v(o1)*(v(o1) gt hi1) + hi1*(v(o1) le hi1)
+let hi3 = v(o2)*(v(o2) gt hi2) + hi2*(v(o2) le hi2)
+let mg = v(vsw) - hi3
+let vm = vecmin(mg)
+echo "vsw_margin_ramp_all_v = $&vm"
+let vm = vecmin(mg + 10*(v(avdd) le 1))
+echo "vsw_margin_ramp_v = $&vm"
 .endc
 .end

@@ -5,9 +5,10 @@
 * of MF and of the diodes MD1, MD2 at X, so MD1 carries IB - I(MF) and M2 returns K = 40 times
 * that to VSW: a falling VSW turns MF down and M2 up. The rail draws IB plus what its load
 * takes, and VSW moves with IB's supply dependence through MF's gm alone. The drivers take
-* their edge charge from CD. MU holds VSW at AVDD until the bias runs (RUN high). Below MU's
-* threshold (AVDD under about 0.9 V at slow) nothing conducts: CD, on AVDD, then carries VSW up
-* with AVDD from 0 V, above VCM (AVDD/2) through the ramp.
+* their edge charge from CD. MU holds VSW at AVDD until the bias runs (RUN high), MU2 until
+* AVDD carries the loop's two diodes MD1, MD2: MKR, on VCM (AVDD/2), then outpulls MQU, on
+* AVDD, and the inverter MIP, MIN turns MU2 off. Below MU's threshold nothing conducts: CD, on
+* AVDD, then carries VSW up with AVDD from 0 V.
 .subckt flagic_vsw VCM VSW IB RUN AVDD AVSS
 * MK: cascode of the bias sink, gate at the clean VCM: IB's drain no longer follows AVDD
 XMK  X VCM IB AVSS sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
@@ -24,6 +25,15 @@ XMD1 G G AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 XM2  VSW G AVDD AVDD sg13_hv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 * MU: power-up pull-up, off once RUN is high; wide, so VSW leaves AVSS early in the ramp
 XMU  VSW RUN AVDD AVDD sg13_hv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* MKR: supply sense on VCM; its W/L against MQU's sets MU2's release
+XMKR Q VCM AVSS AVSS sg13_hv_nmos w=0.3u l=12u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* MQU: weak pull-up of Q, gate on AVSS
+XMQU Q AVSS AVDD AVDD sg13_hv_pmos w=0.3u l=60u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* MIP, MIN: inverter, Q2 at AVDD once AVDD is up
+XMIP Q2 Q AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMIN Q2 Q AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* MU2: power-up pull-up until the loop carries; holds the load at low AVDD
+XMU2 VSW Q2 AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * CD: rail decoupling, 32 x 32u x 32u (about 50 pF): holds the phase-on edges, which take
 * several pC at once, within a tenth of VSW; to AVDD, bottom plate there, so that VSW ramps
 * with AVDD while MU is below its threshold

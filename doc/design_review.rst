@@ -166,8 +166,11 @@ Review of the changes after the first circuit
        rail (a current-mirror loop, 50 pF): -0.389 / -0.449 / -0.378 / -0.324 V at tt / slow /
        slow_hot / fast (sim). CD moved to AVDD, so that VSW ramps with AVDD below the pull-up's
        threshold: -9.4e-07 / -9.1e-07 / -9.2e-07 / -9.5e-07 V (the ramp's first point; sim).
-       Ramps of 1 ms still reach -0.66 V at slow once RUN releases the pull-up (pending
-       startup-slow-ramp; doc/design-notes.md, "Switch rail, start-up coupling")
+       Ramps of 1 ms reached -0.66 V at slow once RUN released the pull-up, while AVDD could
+       not yet carry the loop's two diodes; a second pull-up, held on by a supply sense until
+       it can, and a 1 ms ramp in the startup bench (row vsw_slow_ramp): 0.456 / 0.201 /
+       0.446 / 0.467 V where AVDD is above 1 V (sim; doc/design-notes.md, "Switch rail,
+       start-up coupling")
    * - R14
      - records that differ in more than the quantity measured
      - psrr: step, ripple and quiet records; flagic psr (difference, poles from the step minus
