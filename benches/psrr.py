@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from records import RERUN, RINGING, TIGHT, figures, record, side_by_side  # noqa: E402
+from records import RINGING, as_twins, figures, side_by_side  # noqa: E402
 
 QUIET = ".tran 20n 90u 0 50n"
 # The ripple pair at reltol 1e-4, not the configuration's 3e-4: at 3e-4 the ripple record at slow
@@ -41,13 +41,7 @@ def main():
             ("modes_2", {"mode": 2, "vstep": 0.1}, RINGING),
             ("modes_3", {"mode": 3, "vstep": 0.1}, RINGING),
             ("modes_3_quiet", {"mode": 3}, NOTCH_QUIET)]
-    raws = side_by_side(jobs)
-    # a record of the notch pair that ran again at TIGHT after a stop (benches/records.py)
-    # takes its twin along
-    again = [name for name in NOTCH_PAIR if name in RERUN]
-    if len(again) == 1:
-        i = next(k for k, job in enumerate(jobs) if job[0] in NOTCH_PAIR and job[0] not in again)
-        raws[i] = record(*jobs[i][:3], None, TIGHT)
+    raws = as_twins(jobs, side_by_side(jobs), NOTCH_PAIR)
     figures(["flagic", "psr", *raws[:3], "--amp", "0.02"], echo=True)
     figures(["flagic", "modes", raws[0], *raws[3:6], "--notch-quiet", raws[6]], echo=True)
 

@@ -9,8 +9,11 @@ runs several benches at once, and its plain decks run ngspice too). A failed sim
 non-zero, naming its log.
 """
 import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -141,14 +144,56 @@ def simulate(name, text, may_stop=False, chain=1):
     return text
 
 
+SHARED = ROOT / "build" / "records"   # records by content, for every bench of this tree
+
+
+def content_key(params, tran, header, options):
+    """What a record's simulation depends on: its deck without its name, and the text of every
+    file it includes that is not the kit's (the netlist, the top, the fixture, the transient)."""
+    text = deck("RECORD", params, tran, header, options)
+    digest = hashlib.sha256(text.encode())
+    for inc in re.findall(r"^\.include (\S+)$", text, flags=re.M):
+        if not inc.startswith(os.environ.get("PDK_ROOT", "/nonexistent")):
+            digest.update(Path(inc).read_bytes())
+    return digest.hexdigest()[:24]
+
+
 def record(name, params, tran=RINGING, header=None, options="", chain=1):
+    """One record's raw file in the run folder (exit on failure). A record of the same content
+    that another bench of this tree has simulated (build/records) is taken from there, and one
+    that another bench is simulating is waited for: psrr's band-pass and notch records are the
+    model bench's transistor records too."""
+    header = HEADER if header is None else header
+    key = content_key(params, tran, header, options)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    store, raw = SHARED / key, RUN / f"{name}.raw"
+    with (SHARED / f"{key}.lock").open("w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "made.json").exists():
+            made = json.loads((store / "made.json").read_text())
+            raw.unlink(missing_ok=True)
+            shutil.copyfile(store / "record.raw", raw)
+            (RUN / f"{name}.log").write_text(
+                f"records: {name} is the record {made['name']} of {made['run']} (build/records/"
+                f"{key}), simulated once for both; its CPU is counted there\n")
+            if made["reran"]:
+                RERUN.append(name)
+            return raw
+        simulated = simulate_record(name, params, tran, header, options, chain)
+        store.mkdir(exist_ok=True)
+        shutil.copyfile(simulated, store / "record.raw")
+        (store / "made.json").write_text(json.dumps(
+            {"name": name, "run": str(RUN.resolve()), "reran": name in RERUN}))
+    return simulated
+
+
+def simulate_record(name, params, tran, header, options, chain):
     """Simulate one record; return its raw file (exit on failure). A record that ngspice stops
     with 'timestep too small' at the configuration's reltol runs again at TIGHT (its first log
     kept as NAME.stopped.txt; doc/design-notes.md, "The stops at the phase-2 edge"). chain: how
     many such records the bench runs one after another from this one (its place in the queue)."""
     raw = RUN / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    header = HEADER if header is None else header
     text = deck(name, params, tran, header, options)
     if simulate(name, text, may_stop=TIGHT not in options, chain=chain) is None:
         # signoff voids a run whose output carries ngspice's stop: the note goes in the logs
@@ -172,6 +217,17 @@ def side_by_side(jobs):
     the order given; return their raw files in that order."""
     with ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
         return list(pool.map(lambda job: record(*job), jobs))
+
+
+def as_twins(jobs, raws, pair):
+    """A difference of two records (the names in pair) is one setting: where one of them ran
+    again at TIGHT after a stop, its twin runs at TIGHT too. Returns raws, the twin's replaced."""
+    again = [name for name in pair if name in RERUN]
+    if len(again) == 1:
+        i = next(k for k, job in enumerate(jobs) if job[0] in pair and job[0] not in again)
+        raws = list(raws)
+        raws[i] = record(*jobs[i][:3], None, TIGHT)
+    return raws
 
 
 def figures(command, echo=False):
