@@ -14,7 +14,8 @@ The model's parameters come from this corner, each from a block run or the simul
     extracted A-B coupling; cells/flagic.spice: the wire estimates at n3, n4, n5.
 The model runs in Icarus (model/flagic_model_run.sv) and writes model.raw, an ngspice raw file
 that `flagic ring` fits as it fits the transistors' record; the transistor record is the ringing
-record of benches/ringing_fit.inc (the step of `make typical`, 35 us) at this corner.
+record of the psrr bench's band-pass step at this corner (benches/ringing.inc, 45 us: one record
+for both benches, benches/records.py).
 
 Prints, as `name = number`. From the model (its name starts with model_): model_f0_hz, model_q,
 model_settle_residual (the largest element of the op-amps' half-clock residual matrix),
@@ -39,7 +40,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from records import FIT_RINGING, HEADER, NETLIST, ROOT, RUN, figures, record, simulate  # noqa: E402
+from records import HEADER, NETLIST, RINGING, ROOT, RUN, figures, record, simulate  # noqa: E402
 
 FCLK = 1e6
 FIT = ("--fs", "1e6")
@@ -266,10 +267,11 @@ PLATES = "\n+ ".join(" ".join(f"v(xdut.xcore.xfbr{n}.{p}{g})={{vcm}}" for p in "
 
 
 def transistors(code):
-    """The transistors' ringing record at code F: the 100 mV step of benches/ringing_fit.inc."""
-    params = dict(BANDPASS, fcode=code)
+    """The transistors' ringing record at code F: a 100 mV step; at F = 7 the psrr bench's
+    band-pass step record itself (the same parameters and transient, so one simulation)."""
     if code == 7:
-        return record("model_ringing", params, FIT_RINGING)
+        return record("model_ringing", {"vstep": 0.1}, RINGING)
+    params = dict(BANDPASS, fcode=code)
     params["vstep"] = 0.1
     return record(f"model_ringing_f{code}", params,
                   f".nodeset {PLATES}\n.tran 20n {tstop_us(code):g}u 0 50n",

@@ -147,14 +147,20 @@ def simulate(name, text, may_stop=False, chain=1):
 SHARED = ROOT / "build" / "records"   # records by content, for every bench of this tree
 
 
+def spice_lines(text):
+    """A SPICE text's lines less its comment lines (a '*' first) and blank ones."""
+    return "\n".join(line for line in text.splitlines() if line.strip() and line[0] != "*")
+
+
 def content_key(params, tran, header, options):
     """What a record's simulation depends on: its deck without its name, and the text of every
-    file it includes that is not the kit's (the netlist, the top, the fixture, the transient)."""
+    file it includes that is not the kit's (the netlist, the top, the fixture, the transient),
+    comments left out (the corner's name in the header, the bench's in the netlist)."""
     text = deck("RECORD", params, tran, header, options)
-    digest = hashlib.sha256(text.encode())
+    digest = hashlib.sha256(spice_lines(text).encode())
     for inc in re.findall(r"^\.include (\S+)$", text, flags=re.M):
         if not inc.startswith(os.environ.get("PDK_ROOT", "/nonexistent")):
-            digest.update(Path(inc).read_bytes())
+            digest.update(spice_lines(Path(inc).read_text()).encode())
     return digest.hexdigest()[:24]
 
 

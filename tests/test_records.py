@@ -20,7 +20,7 @@ def tree(tmp_path, monkeypatch):
         (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / rel).write_text(f"* {rel}\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* the cells\n")
+    netlist.write_text("* the cells\nR1 a b 1k\n")
     monkeypatch.setattr(records, "ROOT", tmp_path)
     monkeypatch.setattr(records, "SHARED", tmp_path / "build" / "records")
     monkeypatch.setattr(records, "NETLIST", str(netlist))
@@ -67,11 +67,11 @@ def test_a_record_of_other_content_is_simulated_again(tree, change):
     if change == "params":
         params = {"vstep": 0.2}
     elif change == "header":
-        header = "* slow\n"
+        header = "* tt\n.temp 85\n"
     elif change == "options":
         options = records.TIGHT
     else:
-        netlist.write_text("* the cells, patched\n")
+        netlist.write_text("* the cells\nR1 a b 2k\n")
     records.record("b", params, records.RINGING, header, options)
     assert runs == ["a", "b"]
 
@@ -93,3 +93,15 @@ def test_a_shared_record_that_ran_again_takes_its_twin_along(tree, monkeypatch):
     raws = records.as_twins(jobs, raws, ("n", "q"))
     assert runs == ["notch", "q", "q"]
     assert records.TIGHT in raws[1].read_text()
+
+
+def test_comments_do_not_make_another_record(tree):
+    """The trim pair at slow and at slow_hot: the same header at the trim's conditions but for
+    its first line, the corner's name; the netlists differ in their banner."""
+    _, netlist, runs, bench = tree
+    bench("trim_slow")
+    records.record("trim_q16", {"qcode": 16}, records.RINGING, "* slow\n.temp 27\n")
+    bench("trim_slow_hot")
+    netlist.write_text("* the cells of another bench\nR1 a b 1k\n")
+    records.record("trim_q16", {"qcode": 16}, records.RINGING, "* slow_hot\n.temp 27\n")
+    assert runs == ["trim_q16"]
