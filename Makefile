@@ -115,19 +115,29 @@ build/pex/%.spice: build/layout/%.gds signoff/%.toml flagic/fingers.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m flagic.fingers build/extracted/$*.spice $@
 
-# Each configuration in signoff/, whole; its wall time is printed. SIGNOFF FAIL or ERROR fails.
-# Four times as many bench runs as cores, about all of flagic.toml's at once: a command
-# bench's records wait for a free core, the longest first (benches/records.py), so the benches
-# must be started for their records to queue.
+# Each configuration in signoff/, whole, all at once (the drawn blocks' checks take seconds
+# beside flagic.toml's records); each one's output and wall time is printed when all have
+# ended. SIGNOFF FAIL or ERROR fails. Four times as many bench runs as cores, about all of
+# flagic.toml's at once: a command bench's records wait for a free core, the longest first
+# (benches/records.py), so the benches must be started for their records to queue.
 JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 signoff: build/.setup layout pex-netlists
-	@set -o pipefail; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run -j $(JOBS) $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
-	done
+	@pids=""; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  ( start=$$(date +%s); signoff run -j $(JOBS) $$config > $$log 2>&1; rc=$$?; \
+	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s" >> $$log; exit $$rc ) & \
+	  pids="$$pids $$!"; \
+	done; rc=0; for pid in $$pids; do wait $$pid || rc=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$rc
 
-test: pytest signoff
+# The tool's tests beside signoff's first minutes (one core for about a minute); either one's
+# failure fails.
+test: build/.setup layout pex-netlists
+	@$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & pid=$$!; \
+	$(MAKE) --no-print-directory signoff; rc=$$?; \
+	wait $$pid; prc=$$?; echo "== pytest =="; cat build/pytest.log; \
+	[ $$prc -eq 0 ] && [ $$rc -eq 0 ]
 
 clean:
 	rm -rf build

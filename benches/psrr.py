@@ -7,7 +7,8 @@ R14):
   gives the poles and the band-pass gain at f0, and it is the band-pass record of the mode checks;
 - ripple and quiet: VIN quiet, one with 20 mV at 20 kHz on AVDD from t = 0 and one without
   (90 us); their difference is the AVDD response (the filter's own start-up cancels), which
-  `flagic psr` fits with the forced 20 kHz tone beside the poles' damped pair: psr_db;
+  `flagic psr` fits with the forced 20 kHz tone beside the poles' damped pair: psr_db; both save
+  the supplies' currents, since the quiet record is the idd bench's too;
 - the low-pass, high-pass and notch steps (45 us) and the notch with VIN quiet: `flagic modes`
   prints each mode's poles, its gains at DC and at the step's edge against the mode table, the
   half-clock and fclk/2 patterns, and the notch depth at f0 (the notch record minus its quiet
@@ -19,7 +20,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from records import RINGING, as_twins, figures, side_by_side  # noqa: E402
+from records import RINGING, SUPPLY, as_twins, figures, side_by_side  # noqa: E402
 
 QUIET = ".tran 20n 90u 0 50n"
 # The ripple pair at reltol 1e-4, not the configuration's 3e-4: at 3e-4 the ripple record at slow
@@ -35,8 +36,8 @@ NOTCH_PAIR = ("modes_3", "modes_3_quiet")    # a difference of two records: one 
 
 def main():
     jobs = [("psrr_step", {"vstep": 0.1}, RINGING),
-            ("psrr_ripple", {"psr_amp": 0.02}, QUIET, None, PAIR),
-            ("psrr_quiet", {}, QUIET, None, PAIR),
+            ("psrr_ripple", {"psr_amp": 0.02}, QUIET, None, PAIR, 1, SUPPLY),
+            ("psrr_quiet", {}, QUIET, None, PAIR, 1, SUPPLY),
             ("modes_1", {"mode": 1, "vstep": 0.1}, RINGING),
             ("modes_2", {"mode": 2, "vstep": 0.1}, RINGING),
             ("modes_3", {"mode": 3, "vstep": 0.1}, RINGING),

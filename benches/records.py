@@ -29,9 +29,13 @@ RINGING = "ringing"          # the tran of benches/ringing.inc: the ringing reco
 FIT_RINGING = "ringing_fit"  # benches/ringing_fit.inc: shorter, for a fit of f0 and Q alone
 
 
-def deck(name, params, tran, header, options=""):
+SAVES = ("v(vout)", "v(vin)")
+SUPPLY = SAVES + ("i(vavdd)", "i(vdvdd)")   # and the supplies' currents (the idd bench)
+
+
+def deck(name, params, tran, header, options="", saves=SAVES):
     """The deck text of one record; tran is a .tran card, RINGING or FIT_RINGING; options, an
-    .options card after the corner's (the later one wins)."""
+    .options card after the corner's (the later one wins); saves, the vectors written."""
     sets = "\n".join(f".param {key}={value}" for key, value in params.items())
     if tran in (RINGING, FIT_RINGING):
         tran = f".include {ROOT}/benches/{tran}.inc"
@@ -43,11 +47,11 @@ def deck(name, params, tran, header, options=""):
 .include {ROOT}/benches/fixture.inc
 {sets}
 .include {ROOT}/benches/filter.inc
-.save v(vout) v(vin)
+.save {' '.join(saves)}
 {tran}
 .control
 run
-write {name}.raw v(vout) v(vin)
+write {name}.raw {' '.join(saves)}
 .endc
 .end
 """
@@ -152,11 +156,11 @@ def spice_lines(text):
     return "\n".join(line for line in text.splitlines() if line.strip() and line[0] != "*")
 
 
-def content_key(params, tran, header, options):
+def content_key(params, tran, header, options, saves):
     """What a record's simulation depends on: its deck without its name, and the text of every
     file it includes that is not the kit's (the netlist, the top, the fixture, the transient),
     comments left out (the corner's name in the header, the bench's in the netlist)."""
-    text = deck("RECORD", params, tran, header, options)
+    text = deck("RECORD", params, tran, header, options, saves)
     digest = hashlib.sha256(spice_lines(text).encode())
     for inc in re.findall(r"^\.include (\S+)$", text, flags=re.M):
         if not inc.startswith(os.environ.get("PDK_ROOT", "/nonexistent")):
@@ -164,13 +168,13 @@ def content_key(params, tran, header, options):
     return digest.hexdigest()[:24]
 
 
-def record(name, params, tran=RINGING, header=None, options="", chain=1):
+def record(name, params, tran=RINGING, header=None, options="", chain=1, saves=SAVES):
     """One record's raw file in the run folder (exit on failure). A record of the same content
     that another bench of this tree has simulated (build/records) is taken from there, and one
     that another bench is simulating is waited for: psrr's band-pass and notch records are the
     model bench's transistor records too."""
     header = HEADER if header is None else header
-    key = content_key(params, tran, header, options)
+    key = content_key(params, tran, header, options, saves)
     SHARED.mkdir(parents=True, exist_ok=True)
     store, raw = SHARED / key, RUN / f"{name}.raw"
     with (SHARED / f"{key}.lock").open("w") as lock:
@@ -185,7 +189,7 @@ def record(name, params, tran=RINGING, header=None, options="", chain=1):
             if made["reran"]:
                 RERUN.append(name)
             return raw
-        simulated = simulate_record(name, params, tran, header, options, chain)
+        simulated = simulate_record(name, params, tran, header, options, chain, saves)
         store.mkdir(exist_ok=True)
         shutil.copyfile(simulated, store / "record.raw")
         (store / "made.json").write_text(json.dumps(
@@ -193,20 +197,20 @@ def record(name, params, tran=RINGING, header=None, options="", chain=1):
     return simulated
 
 
-def simulate_record(name, params, tran, header, options, chain):
+def simulate_record(name, params, tran, header, options, chain, saves):
     """Simulate one record; return its raw file (exit on failure). A record that ngspice stops
     with 'timestep too small' at the configuration's reltol runs again at TIGHT (its first log
     kept as NAME.stopped.txt; doc/design-notes.md, "The stops at the phase-2 edge"). chain: how
     many such records the bench runs one after another from this one (its place in the queue)."""
     raw = RUN / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    text = deck(name, params, tran, header, options)
+    text = deck(name, params, tran, header, options, saves)
     if simulate(name, text, may_stop=TIGHT not in options, chain=chain) is None:
         # signoff voids a run whose output carries ngspice's stop: the note goes in the logs
         (RUN / f"{name}.log").rename(RUN / f"{name}.stopped.txt")
         RERUN.append(name)
         raw.unlink(missing_ok=True)
-        simulate(name, deck(name, params, tran, header, f"{options}\n{TIGHT}"), chain=chain)
+        simulate(name, deck(name, params, tran, header, f"{options}\n{TIGHT}", saves), chain=chain)
     if not raw.exists():
         sys.exit(f"records: the simulation of {name} wrote no {raw.name}")
     return raw
@@ -219,7 +223,7 @@ SIDE_BY_SIDE = 4     # records of one bench at once: psrr's seven records side b
 
 
 def side_by_side(jobs):
-    """Run records (name, params, tran[, header[, options[, chain]]]), at most SIDE_BY_SIDE at once, in
+    """Run records (name, params, tran[, header[, options[, chain[, saves]]]]), at most SIDE_BY_SIDE at once, in
     the order given; return their raw files in that order."""
     with ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
         return list(pool.map(lambda job: record(*job), jobs))
@@ -232,7 +236,7 @@ def as_twins(jobs, raws, pair):
     if len(again) == 1:
         i = next(k for k, job in enumerate(jobs) if job[0] in pair and job[0] not in again)
         raws = list(raws)
-        raws[i] = record(*jobs[i][:3], None, TIGHT)
+        raws[i] = record(*jobs[i][:3], None, TIGHT, 1, *jobs[i][6:7])
     return raws
 
 

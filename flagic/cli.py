@@ -13,6 +13,7 @@ from .psr import psr, psr_scale
 from .rawfile import read_raw
 from .ring import fit_record
 from .step import find_step, fit_start
+from .supply import supply
 from .thd import thd
 from .trim import TrimError, check, solve
 
@@ -34,6 +35,7 @@ which need only the fit's start, fall back on the largest jump of VOUT's samples
   flagic overload overload.raw                      node extremes, in_cm_*, out_*, back_before_end
   flagic modes bp.raw lp.raw hp.raw notch.raw       per mode f0_hz, q, dc_gain, edge_gain, patterns;
                                                     notch_depth_db, mode_shape_errors
+  flagic supply quiet.raw                           iavdd_ua, idvdd_ua (means over clocks 5 to 25)
 
 Each prints `name = number` lines. A file that can't be read, or a fit that fails its own sanity
 checks, gives a one-line error naming the file, exit status 1, and no figure."""
@@ -74,7 +76,7 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="flagic", description=DESCRIPTION,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = top.add_subparsers(dest="command", required=True,
-                             metavar="{ring,trim,pattern,psr,psr-scale,thd,overload,modes}")
+                             metavar="{ring,trim,pattern,psr,psr-scale,thd,overload,modes,supply}")
 
     p = sub.add_parser("ring", help="fit f0 and Q of one ringing record",
                        description="Fit f0 and Q of the ringing in one raw file.")
@@ -142,6 +144,16 @@ def parser() -> argparse.ArgumentParser:
     _vectors(p)
     _step(p)
     _vstep(p)
+
+    p = sub.add_parser("supply", help="mean supply currents of a record",
+                       description="The means of -i(vavdd) and -i(vdvdd) over a window, uA "
+                                   "(flagic.supply).")
+    p.add_argument("raw", metavar="FILE.raw")
+    p.add_argument("--from", dest="t1", type=float, default=None,
+                   help="window start, s (default: 5 clock periods)")
+    p.add_argument("--to", dest="t2", type=float, default=None,
+                   help="window end, s (default: 25 clock periods)")
+    p.add_argument("--fs", type=float, default=1e6, help="the filter's clock, Hz (default 1e6)")
     return top
 
 
@@ -193,6 +205,12 @@ def run(args: argparse.Namespace) -> Figures:
             if not plots:
                 raise MeasureError("no transient plot in the record")
             out.extend(overload(plots[-1]))
+    elif args.command == "supply":
+        with blame(args.raw):
+            plots = [p for p in read_raw(args.raw) if p.names and p.names[0].lower() == "time"]
+            if not plots:
+                raise MeasureError("no transient plot in the record")
+            out.extend(supply(plots[-1], args.fs, args.t1, args.t2))
     elif args.command == "modes":
         recs = [load(p, args.vector, args.vin) for p in args.raws]
         quiet = None if args.notch_quiet is None else load(args.notch_quiet, args.vector, args.vin)
