@@ -101,8 +101,13 @@ layout_flagic_fbr.png, layout_flagic_fbrh.png).
 
 ## Using it
 
-Two commands set up and run everything on a fresh machine (Debian with the machine's EDA tools:
-ngspice 45, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`):
+Two commands set up and run everything on a fresh machine. They need, on PATH: `signoff` (the
+sign-off tool), ngspice 45, Magic, Netgen and KLayout (drawing, DRC, LVS, extraction), Icarus
+Verilog (`iverilog`, `vvp`: the model and the control logic's benches), Yosys and OpenROAD with
+OpenROAD-flow-scripts at `$FLOW_HOME` (the logic's flow, flow/run.sh), python3 with pip (the
+flagic tool's numpy and scipy, and pytest, come from PyPI), GNU make and patch; the IHP SG13G2
+kit under `$PDK_ROOT`. `make model` draws its plots with matplotlib where it is installed and
+otherwise prints its figures and says that the plots were not drawn.
 
     make typical      # installs the flagic tool, draws and extracts the core, simulates the
                       # whole filter at typical (band-pass, 20 kHz, Q = 4, a step), prints f0
@@ -126,6 +131,7 @@ The tool (Python, numpy and scipy), each command printing `name = number` lines:
     flagic overload overload.raw                      node swings of an overload step (R7)
     flagic modes bp.raw lp.raw hp.raw notch.raw [--notch-quiet q.raw]
                                                       each mode's poles, gains, patterns; notch depth
+    flagic supply quiet.raw                           iavdd_ua, idvdd_ua: mean supply currents
 
 ## Sign-off
 
@@ -146,8 +152,9 @@ signoff/pending, which lists every row not yet met and every part not yet built.
 - `layout/`: one Magic Tcl script a drawn cell (op-amp, bias, FBR, half FBR), their shared
   drawing helpers (procs.tcl) and the PNG script.
 - `benches/`: plain ngspice decks and the command benches (trim; psrr, which also runs the step
-  in every mode; pm, the held-clock loops with their DC start) with their shared record runner
-  (records.py).
+  in every mode; typical, idd and model, which take psrr's records; pm, the held-clock loops
+  with their DC start) with their shared record runner (records.py, which simulates a record of
+  the same content once for every bench of the tree).
 - `flagic/`: the Python tool (with flagic.fingers, which merges the parallel fingers of an
   extracted netlist for the whole-filter benches); `tests/`: its tests, with their generators in `tests/cases/` and
   the planted faults in `tests/faults/`.

@@ -352,8 +352,9 @@ Every figure above outside its budget, with the crossing (tt, the reference, inc
   as well, so it was left as it is: open (signoff/pending, bench-opamp-crossings).
 - The switch rail's AVDD rejection (28.2 to 29.9 dB against 30 dB) and its current (27.6 to
   47.6 uA, 37.3 uA at tt, against 30 uA; the drivers of the drawn FBRs need about 15 uA, hence
-  the 6 x mirror) stay open (signoff/pending, vsw-rejection, vsw-current); psr, the row they
-  serve, reads 62 dB at tt.
+  the 6 x mirror) stayed open here; the rail's second cut (a current-mirror loop) met both:
+  -34.3 to -38.7 dB and 18.8 to 21.9 uA at the locked corners, -35.5 to -38.6 dB at seven
+  crossings (doc/design-notes.md, "Switch rail, second cut").
 - The drawn FBR's conductance ratio falls with the code, 1.0804 at F = 0 to 1.0388 at F = 7 at
   tt (4.0 %; 3.05 % for the half cell): fixed strays of each group's switches and wiring weigh
   more against a smaller group. The schematic had equal steps within 0.01 %. This is design
