@@ -157,15 +157,19 @@ def spice_lines(text):
 
 
 def content_key(params, tran, header, options, saves):
-    """What a record's simulation depends on: its deck without its name, and the text of every
-    file it includes that is not the kit's (the netlist, the top, the fixture, the transient),
-    comments left out (the corner's name in the header, the bench's in the netlist)."""
+    """What a record's simulation depends on: its deck without its name, with the text of every
+    file it includes that is not the kit's (the netlist, the top, the fixture, the transient) in
+    place of its path (each bench's netlist is a file of its own run folder), comments left out
+    (the corner's name in the header, the bench's in the netlist)."""
+    kit = os.environ.get("PDK_ROOT", "/nonexistent")
+
+    def inline(m):
+        path = m.group(1)
+        return m.group(0) if path.startswith(kit) else spice_lines(Path(path).read_text())
+
     text = deck("RECORD", params, tran, header, options, saves)
-    digest = hashlib.sha256(spice_lines(text).encode())
-    for inc in re.findall(r"^\.include (\S+)$", text, flags=re.M):
-        if not inc.startswith(os.environ.get("PDK_ROOT", "/nonexistent")):
-            digest.update(spice_lines(Path(inc).read_text()).encode())
-    return digest.hexdigest()[:24]
+    text = re.sub(r"^\.include (\S+)$", inline, text, flags=re.M)
+    return hashlib.sha256(spice_lines(text).encode()).hexdigest()[:24]
 
 
 def record(name, params, tran=RINGING, header=None, options="", chain=1, saves=SAVES):

@@ -36,9 +36,14 @@ def tree(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "simulate", simulate)
 
     def bench(folder):
+        """A bench's run folder, with its own copy of the netlist (as signoff writes one for
+        every run)."""
         run = tmp_path / "build" / "signoff" / folder
         run.mkdir(parents=True, exist_ok=True)
+        own = run / "cells.spice"
+        own.write_text(f"* The cells of bench {folder}\n" + netlist.read_text())
         monkeypatch.setattr(records, "RUN", run)
+        monkeypatch.setattr(records, "NETLIST", str(own))
         return run
 
     return tmp_path, netlist, runs, bench
@@ -62,6 +67,8 @@ def test_a_record_of_other_content_is_simulated_again(tree, change):
     _, netlist, runs, bench = tree
     bench("psrr")
     records.record("a", {"vstep": 0.1}, records.RINGING, "* tt\n")
+    if change == "netlist":
+        netlist.write_text("* the cells\nR1 a b 2k\n")     # the next bench's copy differs
     bench("model")
     params, header, options = {"vstep": 0.1}, "* tt\n", ""
     if change == "params":
@@ -70,8 +77,6 @@ def test_a_record_of_other_content_is_simulated_again(tree, change):
         header = "* tt\n.temp 85\n"
     elif change == "options":
         options = records.TIGHT
-    else:
-        netlist.write_text("* the cells\nR1 a b 2k\n")
     records.record("b", params, records.RINGING, header, options)
     assert runs == ["a", "b"]
 
@@ -102,6 +107,5 @@ def test_comments_do_not_make_another_record(tree):
     bench("trim_slow")
     records.record("trim_q16", {"qcode": 16}, records.RINGING, "* slow\n.temp 27\n")
     bench("trim_slow_hot")
-    netlist.write_text("* the cells of another bench\nR1 a b 1k\n")
     records.record("trim_q16", {"qcode": 16}, records.RINGING, "* slow_hot\n.temp 27\n")
     assert runs == ["trim_q16"]
