@@ -50,10 +50,12 @@ module flagic_ctrl #(
         if (!rst_n) {rst_sync_n, rst_meta_n} <= 2'b00;
         else        {rst_sync_n, rst_meta_n} <= {rst_meta_n, 1'b1};
 
-    // CLK into the pclk domain: two synchronising stages, a third for the edge.
+    // CLK into the pclk domain: two synchronising stages, a third for the edge. Reset to 111, as
+    // if CLK had long been high: a rise needs clk_last low, which only a sample of CLK gives, so
+    // a CLK that is high at the release is no edge and the first rise seen is a real one.
     logic clk_meta, clk_sync, clk_last;
     always_ff @(posedge pclk or negedge rst_sync_n)
-        if (!rst_sync_n) {clk_last, clk_sync, clk_meta} <= 3'b000;
+        if (!rst_sync_n) {clk_last, clk_sync, clk_meta} <= 3'b111;
         else             {clk_last, clk_sync, clk_meta} <= {clk_sync, clk_meta, clk_filt};
     wire clk_rise = clk_sync & ~clk_last;
 

@@ -2,7 +2,7 @@
 //
 // Nothing is initialised inside the logic: its registers start at X, as in silicon they start at
 // any value. The bus is left unknown (wr and wdata X) until reset is asserted, and wdata stays X
-// afterwards. Each output bit (rdata, pending, MODE, F, Q: 20 bits) is counted once for every
+// afterwards. Each output bit (rdata, pending, MODE, F, Q: 21 bits) is counted once for every
 // check point at which it is X or Z:
 //   1. 1 ns into reset, before any clock edge (the reset acts at once),
 //   2. at the end of a 2 us reset with both clocks running,
@@ -28,12 +28,13 @@ module flagic_ctrl_reset_tb;
     flagic_ctrl dut (.pclk(pclk), .rst_n(rst_n), .wr(wr), .wdata(wdata), .rdata(rdata),
                      .pending(pending), .clk_filt(clk), .mode(mode), .f(f), .q(q));
 
-    wire [19:0] outs = {rdata, pending, mode, f, q};
+    localparam int NOUT = $bits({rdata, pending, mode, f, q});
+    wire [NOUT-1:0] outs = {rdata, pending, mode, f, q};
     integer unknown = 0;
     task automatic count(input string at);
         integer k, n;
         n = 0;
-        for (k = 0; k < 20; k++) if ($isunknown(outs[k])) n++;
+        for (k = 0; k < NOUT; k++) if ($isunknown(outs[k])) n++;
         if (n > 0) $display("UNKNOWN at %0.3f us (%s): %0d output bits, outputs %b", $realtime / 1000.0, at, n, outs);
         unknown += n;
     endtask

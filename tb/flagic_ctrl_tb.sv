@@ -12,6 +12,10 @@
 //   value   each write reaches the pins unchanged within two CLK periods, the register reads it
 //           back, and a value overwritten before its apply point never reaches the pins;
 //   stopped with CLK stopped the pins keep their codes and the write stays pending;
+//   release reset released at 22 points of CLK's period, CLK high (11) and low (11), each
+//           followed at once by two writes: the pins and the register hold the reset codes
+//           until the first write, each write reaches the pins, and the timing checks above
+//           hold for every change (a CLK high at release is no rising edge);
 //   dc      a 100 mV step in each mode at F = 7, Q = 16: the settled gain is 1 in low-pass and
 //           notch, 0 in band-pass and high-pass (mode table, architecture);
 //   f0      band-pass step at every F code: the ringing's frequency from its zero crossings is
@@ -284,6 +288,32 @@ module flagic_ctrl_tb;
         check(pending === 1'b1, "stopped CLK: the write is not pending");
         clk_run = 1'b1;
         await_applied(a, "after CLK restarted");
+
+        // reset released at points spread over CLK's period, 47 ns apart (so also at every
+        // phase of pclk); each release followed by two writes
+        for (k = 0; k < 22; k++) begin
+            realtime t_rel;
+            @(posedge clk);
+            #(600.0);
+            monitor = 1'b0;           // the reset sets the pins at once: no apply point
+            rst_n = 1'b0;
+            @(posedge clk);
+            #(k * 47.0 + 5.0);
+            t_rel = k * 47.0 + 5.0;
+            rst_n = 1'b1;
+            monitor = 1'b1;
+            repeat (2) @(posedge pclk);
+            check(pins === word(0, 7, 16) && rdata === word(0, 7, 16) && pending === 1'b0,
+                  $sformatf("reset released %0.0f ns after CLK rose: pins %h, register %h, pending %b",
+                            t_rel, pins, rdata, pending));
+            a = word((k + 1) % 4, k % 8, (k * 5 + 3) % 32);
+            if (a === word(0, 7, 16)) a = word(1, 7, 16);
+            bus_write(a);
+            await_applied(a, $sformatf("first write after reset released %0.0f ns after CLK rose", t_rel));
+            b = ~a;
+            bus_write(b);
+            await_applied(b, $sformatf("second write after reset released %0.0f ns after CLK rose", t_rel));
+        end
 
         // the filter in each mode through the registers (100 mV step, F = 7, Q code 16)
         dc_gain(0, g);
