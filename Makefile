@@ -110,7 +110,7 @@ pex: layout pex-netlists
 # (flagic.fingers): the same circuit and capacitances, 2.5 times fewer MOS instances.
 pex-netlists: $(LAYOUT_CELLS:%=build/pex/%.spice)
 
-build/pex/%.spice: build/layout/%.gds signoff/%.toml flagic/fingers.py
+build/pex/%.spice: build/layout/%.gds signoff/%.toml flagic/fingers.py flagic/spice.py
 	@mkdir -p build/pex
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m flagic.fingers build/extracted/$*.spice $@

@@ -42,6 +42,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from records import HEADER, NETLIST, RINGING, ROOT, RUN, figures, record, simulate  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from flagic.spice import logical_lines, value  # noqa: E402
+
 FCLK = 1e6
 FIT = ("--fs", "1e6")
 BANDPASS = {"mode": 0, "qcode": 16}
@@ -55,21 +58,9 @@ def tstop_us(code):
 
 
 # ---- SPICE text ----
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def value(text):
-    """A SPICE number: 30f, 1.62e-14, 5.7u."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
-
-
 def subckt(text, name):
     """The element lines of subcircuit `name` (continuations joined), or exit."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
+    lines = logical_lines(text)
     body, inside = [], False
     for line in lines:
         words = line.split()

@@ -18,6 +18,8 @@ import re
 import sys
 from collections import OrderedDict
 
+from .spice import SpiceValueError, logical_lines, value
+
 MOS = re.compile(r"^sg13_(hv|lv)_(n|p)mos$", re.I)
 JUNCTION = ("ad", "as", "pd", "ps")
 
@@ -26,25 +28,12 @@ class NetlistError(Exception):
     """A netlist that this merge can't read: the message names the line."""
 
 
-def _logical_lines(text: str) -> list[str]:
-    """The netlist's lines with '+' continuations joined."""
-    out: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def _value(text: str) -> float:
-    """A SPICE number with an optional scale suffix (f p n u m k meg g)."""
-    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not m:
-        raise NetlistError(f"not a number: {text}")
-    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9}[m.group(2)]
-    return float(m.group(1)) * scale
+    """A SPICE number (flagic.spice.value); anything else names the text."""
+    try:
+        return value(text)
+    except SpiceValueError as e:
+        raise NetlistError(str(e)) from None
 
 
 def _params(words: list[str]) -> "OrderedDict[str, str]":
@@ -59,7 +48,7 @@ def _params(words: list[str]) -> "OrderedDict[str, str]":
 
 def merge(text: str) -> tuple[str, int, int]:
     """Return the merged netlist, the MOS instances read and the MOS instances written."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     groups: OrderedDict[tuple, dict] = OrderedDict()
     slots: list = []          # each line as it is, or a group key where the group's line goes
     read = 0

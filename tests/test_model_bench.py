@@ -11,13 +11,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model as bench  # noqa: E402
 
 
-def test_spice_numbers():
-    assert bench.value("30f") == pytest.approx(30e-15)
-    assert bench.value("1.62372e-14") == pytest.approx(1.62372e-14)
-    assert bench.value("5.7u") == pytest.approx(5.7e-6)
-    assert bench.value("1meg") == pytest.approx(1e6)
-    with pytest.raises(ValueError):
-        bench.value("abc")
+def test_spice_numbers_are_the_packages():
+    # one parser of SPICE numbers (flagic.spice, its cases in test_spice.py)
+    import flagic.spice
+    assert bench.value is flagic.spice.value
 
 
 def test_reads_the_cells_and_the_extracted_coupling(tmp_path, monkeypatch):
