@@ -134,6 +134,7 @@ def parser() -> argparse.ArgumentParser:
                                    "inputs and outputs spend outside their ranges "
                                    "(flagic.overload; design review R7).")
     p.add_argument("raw", metavar="FILE.raw")
+    p.add_argument("--fs", type=float, default=1e6, help="the filter's clock, Hz (default 1e6)")
 
     p = sub.add_parser("modes", help="the step response in each mode",
                        description="Poles, DC and edge gains and patterns in each mode, the notch "
@@ -204,7 +205,7 @@ def run(args: argparse.Namespace) -> Figures:
             plots = [p for p in read_raw(args.raw) if p.names and p.names[0].lower() == "time"]
             if not plots:
                 raise MeasureError("no transient plot in the record")
-            out.extend(overload(plots[-1]))
+            out.extend(overload(plots[-1], args.fs))
     elif args.command == "supply":
         with blame(args.raw):
             plots = [p for p in read_raw(args.raw) if p.names and p.names[0].lower() == "time"]

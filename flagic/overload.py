@@ -4,7 +4,7 @@ The record holds v(vin), v(vcm), VOUT (A1's output), V1 (A2's output) and the op
 n3, n4, n5. Voltages are taken against VCM (the mean of v(vcm)); every time point counts,
 switching spikes included.
 
-    vin_step_mv                 the input step, from v(vin)
+    vin_step_mv                 the input step, from v(vin) (its size and time: flagic.step)
     NODE_max_mv, NODE_min_mv    extremes of each node (vout v1 n3 n4 n5)
     in_cm_peak_mv, out_peak_mv  the largest |v - VCM| of the inputs, of the outputs
     in_cm_out_us, out_out_us    time during which some input leaves VCM +/- IN_CM, some output
@@ -20,11 +20,11 @@ import numpy as np
 
 from .measure import Figures, MeasureError
 from .rawfile import Plot
+from .step import StepError, find_step
 
 IN_CM = 0.3          # op-amp input common-mode range, V either side of VCM
 OUT = 0.6            # op-amp output range, V either side of VCM
 END_MARGIN = 10e-6   # s: an excursion ending later than this before the end is not yet over
-MIN_STEP = 1e-3      # V: a smaller change of v(vin) is not a step
 NODES = {"vout": "v(vout)", "v1": "v(xdut.v1)", "n3": "v(xdut.n3)", "n4": "v(xdut.n4)",
          "n5": "v(xdut.n5)"}
 
@@ -47,17 +47,19 @@ def outside(t: np.ndarray, excess: np.ndarray) -> tuple[float, float]:
     return float(np.sum(dt[out])), float(t[min(last + 1, len(t) - 1)])
 
 
-def overload(plot: Plot) -> Figures:
+def overload(plot: Plot, fs: float = 1e6) -> Figures:
     if plot.names[0].lower() != "time" or len(plot.data) < 3:
         raise MeasureError("not a transient record")
     t = plot.data[:, 0]
+    if not t[-1] > t[0] or np.any(np.diff(t) < 0):
+        raise MeasureError("the time vector runs backwards")
     vcm = float(np.mean(_vector(plot, "v(vcm)")))
-    vin = _vector(plot, "v(vin)") - vcm
-    size = float(vin[-1] - vin[0])
-    if abs(size) < MIN_STEP:
-        raise MeasureError(f"no step on v(vin) ({1e3 * size:.3g} mV)")
-    tstep = float(t[np.nonzero(np.abs(vin - vin[0]) > abs(size) / 2)[0][0]])
     rel = {key: _vector(plot, name) - vcm for key, name in NODES.items()}
+    try:
+        step = find_step(t, rel["vout"], fs, _vector(plot, "v(vin)"))
+    except StepError as e:
+        raise MeasureError(str(e)) from None
+    size, tstep = float(step.amplitude), step.time
     out = Figures()
     out.add("vin_step_mv", 1e3 * size, ".5g")
     for key, x in rel.items():

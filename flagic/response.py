@@ -20,6 +20,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .clock import window
+from .step import StepError, find_step
 
 SETTLED = 1e-4        # the record's last tenth of steps against its largest, at most
 
@@ -69,12 +70,13 @@ def from_samples(y: np.ndarray, first: int, amplitude: float, fh: float,
 
 def from_record(t: np.ndarray, y: np.ndarray, vin: np.ndarray, fs: float,
                 freq_hz: np.ndarray) -> Response:
-    """H(f) of a record (time t, output y, input vin) that holds one input step: both sampled at
-    the ends of both phases; the step is the largest change of vin between two samples."""
+    """H(f) of a record (time t, output y, input vin) that holds one input step: the output
+    sampled at the ends of both phases; the step's time and size are v(vin)'s (flagic.step), and
+    the first half-clock sample after its time is the first to see it."""
+    try:
+        step = find_step(t, y, fs, vin)
+    except StepError as e:
+        raise ResponseError(str(e)) from None
     tm, ym = window(t, y, fs, t[0], t[-1], 2)
-    _, vm = window(t, vin, fs, t[0], t[-1], 2)
-    if len(vm) < 3:
-        raise ResponseError(f"too few half-clock samples ({len(vm)})")
-    d = np.diff(vm)
-    j = int(np.argmax(np.abs(d)))
-    return from_samples(ym, j + 1, float(d[j]), 2 * fs, freq_hz)
+    first = int(np.searchsorted(tm, step.time, side="right"))
+    return from_samples(ym, first, float(step.amplitude), 2 * fs, freq_hz)

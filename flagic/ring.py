@@ -27,6 +27,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from .clock import TOLERANCE, first_sample, sample
+from .step import StepError, find_step
 
 
 class FitError(Exception):
@@ -51,13 +52,6 @@ class Ringing:
     samples: int          # samples fitted
     start: float          # time of the first fitted sample, s
     refined: bool         # True when the nonlinear fit was kept
-
-
-def start_after_step(xk: np.ndarray) -> int:
-    """Index of the first sample after the largest jump between two samples (the step)."""
-    if len(xk) < 2:
-        return 0
-    return int(np.argmax(np.abs(np.diff(xk)))) + 1
 
 
 def _linear_parts(n: np.ndarray, x: np.ndarray, sigma_n: float, omega_n: float):
@@ -140,7 +134,8 @@ def fit_samples(tk: np.ndarray, xk: np.ndarray, fs: float) -> Ringing:
 def fit_record(t: np.ndarray, x: np.ndarray, fs: float, t0: float | None = None,
                start: float | None = None) -> Ringing:
     """Sample a record at t0 + k/fs and fit its ringing from the first sample at or after `start`
-    (default: the first sample after the largest jump between two samples)."""
+    (default: the first sample after the largest jump between two samples, flagic.step's
+    fallback)."""
     if fs <= 0:
         raise FitError(f"fs must be positive (got {fs:g})")
     if t0 is None:
@@ -149,9 +144,11 @@ def fit_record(t: np.ndarray, x: np.ndarray, fs: float, t0: float | None = None,
         raise FitError(f"no ringing: too few samples (the record holds {len(t)} points)")
     if np.any(np.diff(t) < 0):
         raise FitError("the time vector runs backwards")
-    tk, xk = sample(t, x, fs, t0)
     if start is None:
-        first = start_after_step(xk)
-    else:
-        first = int(np.searchsorted(tk, start - TOLERANCE / fs, side="left"))
+        try:
+            start = find_step(t, x, fs, t0=t0).time
+        except StepError as e:
+            raise FitError(f"no ringing: {e}") from None
+    tk, xk = sample(t, x, fs, t0)
+    first = int(np.searchsorted(tk, start - TOLERANCE / fs, side="left"))
     return fit_samples(tk[first:], xk[first:], fs)

@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 from flagic.rawfile import read_record  # noqa: E402
 from flagic.response import from_record  # noqa: E402
 from flagic.ring import fit_record  # noqa: E402
+from flagic.step import find_step, fit_start  # noqa: E402
 
 OUT = ROOT / "build" / "model"
 DOC = ROOT / "doc"
@@ -49,8 +50,9 @@ def run(vvp, mode, f, q, tstop_us):
 
 
 def ring(rec):
-    """f0 and Q by the transistors' fit: from 2.5 clocks after the step (flagic.step)."""
-    r = fit_record(rec.t, rec.x, FS, start=(TSTEP_US + 2.5) * 1e-6)
+    """f0 and Q by the transistors' fit: from the fit's start after the step in v(vin)
+    (flagic.step)."""
+    r = fit_record(rec.t, rec.x, FS, start=fit_start(find_step(rec.t, rec.x, FS, rec.vin), FS))
     return r.f0_hz, r.q
 
 

@@ -14,6 +14,7 @@ import pytest
 from flagic.rawfile import read_record
 from flagic.response import from_record
 from flagic.ring import fit_record
+from flagic.step import find_step, fit_start
 
 from conftest import ROOT
 
@@ -58,7 +59,8 @@ def bilinear_poles(f, q):
 @pytest.mark.parametrize("f,q", [(7, 16), (3, 16), (7, 0), (7, 31)])
 def test_poles_of_the_ideal_gic(ideal, f, q):
     rec = ideal(f=f, q=q, tstop_us=5 + 100 * 8 / (f + 1))
-    ring = fit_record(rec.t, rec.x, 1e6, start=7.5e-6)
+    start = fit_start(find_step(rec.t, rec.x, 1e6, rec.vin), 1e6)
+    ring = fit_record(rec.t, rec.x, 1e6, start=start)
     f0, qq = bilinear_poles(f, q)
     assert ring.f0_hz == pytest.approx(f0, rel=1e-4)
     assert ring.q == pytest.approx(qq, rel=1e-3)

@@ -86,3 +86,13 @@ def test_trim_bench_names_only_the_clock():
     text = (ROOT / "benches" / "trim.py").read_text()
     fit = re.search(r"^FIT = (.*)$", text, flags=re.M).group(1)
     assert fit.startswith('("--fs", "1e6")')
+
+
+def test_the_step_is_searched_in_flagic_step_alone():
+    # ring's fallback, overload, response and the model's curves call flagic.step
+    for source in sorted((ROOT / "flagic").glob("*.py")):
+        if source.name != "step.py":
+            assert "argmax(np.abs(np.diff" not in source.read_text(), source.name
+    curves = (ROOT / "model" / "curves.py").read_text()
+    assert "fit_start(find_step(" in curves
+    assert not re.search(r"\+ 2\.5\)", curves)
