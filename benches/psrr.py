@@ -12,7 +12,10 @@ R14):
 - the low-pass, high-pass and notch steps (45 us) and the notch with VIN quiet: `flagic modes`
   prints each mode's poles, its gains at DC and at the step's edge against the mode table, the
   half-clock and fclk/2 patterns, and the notch depth at f0 (the notch record minus its quiet
-  twin).
+  twin);
+- and from the band-pass step, `flagic valid`: when VOUT is valid inside a phase for the converter
+  beside the macro (within 0.1 mV of its end-of-phase value), its largest jump after a phase edge
+  and its error at 400 ns into the phase.
 The ripple and quiet records cut from 100 to 90 us moved psr by 0.01 dB at tt (to 80 us, by
 0.22 dB; doc/design-notes.md, "CI time").
 """
@@ -45,6 +48,7 @@ def main():
     raws = as_twins(jobs, side_by_side(jobs), NOTCH_PAIR)
     figures(["flagic", "psr", *raws[:3], "--amp", "0.02"], echo=True)
     figures(["flagic", "modes", raws[0], *raws[3:6], "--notch-quiet", raws[6]], echo=True)
+    figures(["flagic", "valid", raws[0], "--at", "400e-9"], echo=True)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """flagic: the measurements of a switched-capacitor biquad's records (ringing fit, Q trim,
-alternation patterns, supply rejection, distortion, the step response in each mode)."""
+alternation patterns, supply rejection, distortion, the step response in each mode, when VOUT
+is valid inside a phase)."""
 
 from .clock import SampleError, sample, window
 from .fit import FitFailure, fit_free_pair, response_at_f0
@@ -12,10 +13,11 @@ from .ring import FitError, Ringing, fit_record, fit_samples
 from .step import Step, StepError, find_step, fit_start
 from .thd import thd
 from .trim import Trim, TrimError, solve
+from .valid import valid
 
 __all__ = ["SampleError", "sample", "window", "FitFailure", "fit_free_pair", "response_at_f0",
            "Figures", "MeasureError", "modes", "patterns", "psr", "psr_scale", "RawError",
            "Record", "read_raw", "read_record", "read_vector", "FitError", "Ringing",
            "fit_record", "fit_samples", "Step", "StepError", "find_step", "fit_start", "thd",
-           "Trim", "TrimError", "solve"]
+           "Trim", "TrimError", "solve", "valid"]
 __version__ = "0.2.0"

@@ -16,6 +16,7 @@ from .step import find_step, fit_start
 from .supply import supply
 from .thd import thd
 from .trim import TrimError, check, solve
+from .valid import valid
 
 DESCRIPTION = """\
 Measurements of flagic's whole-filter records: ngspice raw files (ASCII or binary, real). The
@@ -36,6 +37,7 @@ which need only the fit's start, fall back on the largest jump of VOUT's samples
   flagic modes bp.raw lp.raw hp.raw notch.raw       per mode f0_hz, q, dc_gain, edge_gain, patterns;
                                                     notch_depth_db, mode_shape_errors
   flagic supply quiet.raw                           iavdd_ua, idvdd_ua (means over clocks 5 to 25)
+  flagic valid step.raw --at 4e-7                   valid_ns, edge_jump_mv, sample_error_uv, ...
 
 Each prints `name = number` lines. A file that can't be read, or a fit that fails its own sanity
 checks, gives a one-line error naming the file, exit status 1, and no figure."""
@@ -76,7 +78,8 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="flagic", description=DESCRIPTION,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = top.add_subparsers(dest="command", required=True,
-                             metavar="{ring,trim,pattern,psr,psr-scale,thd,overload,modes,supply}")
+                             metavar="{ring,trim,pattern,psr,psr-scale,thd,overload,modes,"
+                                     "supply,valid}")
 
     p = sub.add_parser("ring", help="fit f0 and Q of one ringing record",
                        description="Fit f0 and Q of the ringing in one raw file.")
@@ -155,6 +158,19 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--to", dest="t2", type=float, default=None,
                    help="window end, s (default: 25 clock periods)")
     p.add_argument("--fs", type=float, default=1e6, help="the filter's clock, Hz (default 1e6)")
+
+    p = sub.add_parser("valid", help="when VOUT is valid inside a phase",
+                       description="The time into the phase after which VOUT stays within --tol "
+                                   "of its end-of-phase value, the largest jump after a phase "
+                                   "edge and the error at a sampling instant, the worst over "
+                                   "the phases after the start-up window (flagic.valid).")
+    p.add_argument("raw", metavar="FILE.raw")
+    p.add_argument("--tol", type=float, default=1e-4, help="the band, V (default 1e-4)")
+    p.add_argument("--at", type=float, default=None,
+                   help="the sampling instant, s into each phase (default 0.4/fs)")
+    p.add_argument("--from", dest="t_from", type=float, default=None,
+                   help="the first phase's earliest edge, s (default: 5 clock periods)")
+    _vectors(p)
     return top
 
 
@@ -212,6 +228,10 @@ def run(args: argparse.Namespace) -> Figures:
             if not plots:
                 raise MeasureError("no transient plot in the record")
             out.extend(supply(plots[-1], args.fs, args.t1, args.t2))
+    elif args.command == "valid":
+        rec = load(args.raw, args.vector, args.vin)
+        with blame(args.raw):
+            out.extend(valid(rec, args.fs, args.tol, args.at, args.t_from))
     elif args.command == "modes":
         recs = [load(p, args.vector, args.vin) for p in args.raws]
         quiet = None if args.notch_quiet is None else load(args.notch_quiet, args.vector, args.vin)
