@@ -3,7 +3,8 @@
 
 Compiles and runs two benches with Icarus Verilog (iverilog -g2012, vvp):
 1. tb/flagic_ctrl_tb.sv around rtl/flagic_ctrl.sv and model/flagic_model.sv: the self-checking
-   bench of the register interface, the apply point of the codes and the filter's response;
+   bench of the register interface, the apply point of the codes (after reset released at 22
+   points of CLK's period, CLK high and low, too) and the filter's response;
 2. tb/flagic_ctrl_reset_tb.sv around rtl/flagic_ctrl.sv: outputs known after reset.
 Prints `failures = N` and `unknown_outputs = N` (rows logic_bench and logic_reset), and each
 bench's other lines prefixed with '# '. Works in $SIGNOFF_DIR (else build/logic). Exits non-zero
