@@ -234,3 +234,64 @@ Repairs asked by the review of the first circuit
      - style
      - every source file has one ruled banner; labels beside the devices; sizes' reasons in
        doc/design-notes.md ("Sizes and their reasons, by block")
+
+Repairs asked by the review of the drawn core and the model's first cut
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 65
+
+   * - item
+     - repair
+     - test or run and result
+   * - 1
+     - equal frequency steps (R16)
+     - open (signoff/pending, fbr-equal-steps): the FBRs are to be drawn again
+   * - 2
+     - capacitor strays guessed
+     - open (signoff/pending, layout-flagic_caps)
+   * - 3
+     - notch below F = 7 (R17, R18)
+     - open (signoff/pending, notch-lower-codes)
+   * - 4
+     - the model's op-amp part unchecked (R19)
+     - open (signoff/pending, model-notch)
+   * - 5
+     - control logic's reset release
+     - rtl/flagic_ctrl.sv: the CLK synchroniser resets to 111, so a CLK high at release is no
+       rising edge. The logic bench releases reset at 22 points of CLK's period (11 with CLK
+       high), each followed by two writes: the old RTL read failures 1 (47 code-bit changes
+       388 to 686 ns after CLK rose, 23 of them in phase 2), the mended one 0 (sim of logic:
+       325 checks, pin changes 203.0 to 310.5 ns into phase 1). The old reset value is a
+       planted fault (tests/faults/logic_clk_sync_reset_low.patch, caught by logic_bench). The
+       reset test checks all 21 output bits ($bits of the concatenation); a scratch RTL with
+       rdata[9] unknown reads 5 unknowns with it, 2 with the old 20-bit check. Flow: setup
+       79.181 ns, hold 0.1241 ns, 0 violations (sim)
+   * - 6
+     - switches sized for gates at AVDD
+     - open (signoff/pending, alternation_lp)
+   * - 7
+     - Makefile's layout dependencies; port table; one step finder; one SPICE number parser;
+       flagic overload on a truncated file; documents
+     - doc/conventions.md's port table agrees with every .subckt line, and
+       tests/test_conventions.py compares them (6 mismatches on the old table); the step is
+       found in flagic.step alone (a test checks that no other module searches for it);
+       flagic.spice.value parses SPICE numbers for flagic.fingers and the model bench
+       (tests/test_spice.py; 5.7um is 5.7u); flagic overload refuses a truncated file and a
+       backward time (tests/test_overload.py); the pending row bench-opamp-crossings restored;
+       the README lists the tools make test needs. The Makefile's layout dependencies: open
+   * - 8
+     - when VOUT is valid for the ADC
+     - flagic valid (tests/test_valid.py, settling records of known answer), printed by psrr
+       from its band-pass step at every corner with the sampling instant 400 ns into the
+       phase. On CI run 9's records (the same circuit): VOUT within 0.1 mV of its end-of-phase
+       value from 421.4 / 380.7 / 374.1 / 409.7 ns into the phase at tt / slow / slow_hot /
+       fast, the error at 400 ns +184.7 / +81.6 / +36.9 / +133.2 uV; the largest jump after an
+       edge -8.29 to +5.84 mV at tt with the step's first ringing, -4.13 to +2.60 mV from 25 us
+   * - R20
+     - CI CPU
+     - records of one content simulated once for every bench (benches/records.py); typical,
+       idd and model on psrr's records; the trim pair at slow and slow_hot one record each;
+       the tests and the drawn blocks' configurations beside flagic.toml (doc/design-notes.md,
+       "CI time: the load, the queue and the fit records"); the table of CPU a record: open

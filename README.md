@@ -132,6 +132,8 @@ The tool (Python, numpy and scipy), each command printing `name = number` lines:
     flagic modes bp.raw lp.raw hp.raw notch.raw [--notch-quiet q.raw]
                                                       each mode's poles, gains, patterns; notch depth
     flagic supply quiet.raw                           iavdd_ua, idvdd_ua: mean supply currents
+    flagic valid step.raw --at 400e-9                 valid_ns (VOUT within 0.1 mV of its phase's end
+                                                      value), edge jumps, sample_error_uv at --at
 
 ## Sign-off
 
