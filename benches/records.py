@@ -239,6 +239,9 @@ def as_twins(jobs, raws, pair):
     again = [name for name in pair if name in RERUN]
     if len(again) == 1:
         i = next(k for k, job in enumerate(jobs) if job[0] in pair and job[0] not in again)
+        log = RUN / f"{jobs[i][0]}.log"
+        if log.exists():               # its first run's log, for the CPU it took
+            log.rename(RUN / f"{jobs[i][0]}.first.txt")
         raws = list(raws)
         raws[i] = record(*jobs[i][:3], None, TIGHT, 1, *jobs[i][6:7])
     return raws

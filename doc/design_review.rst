@@ -101,10 +101,14 @@ Design review of the plan
        0.05 % of 65 us); psrr ripple and quiet 90 us (0.01 dB); the mode checks in psrr's
        records; pm 32 loops; KLU; records that start only while fewer ngspice runs than
        cores run, the longest first, with signoff starting four times as many bench runs as
-       cores; trim and model on 35 us fit records; the model fault caught by the capacitor
-       block's AC row; .ci/run prints each bench run's wall time and its records' CPU
-       (doc/design-notes.md, "CI time" and "CI time: the load, the queue and the fit records")
-     - CI run 8's time in README (ci-time in signoff/pending while over 45 minutes)
+       cores; trim on 35 us fit records; the model fault caught by the capacitor block's AC
+       row; one simulation for every record of the same content (model, typical and idd on
+       psrr's records, the trim pair at slow and slow_hot); the tests and the drawn blocks'
+       configurations beside flagic.toml; .ci/run prints each bench run's wall time and its
+       records' CPU (doc/design-notes.md, "CI time" and "CI time: the load, the queue and the
+       fit records")
+     - CI run 10 (README): 2291 s, 38.2 minutes on 8 cores, 252.4 CPU-minutes of records;
+       CI run 9 of the state before the shared records: 3098 s, 366.2 CPU-minutes
 
 Second review of the plan
 -------------------------

@@ -51,39 +51,43 @@ sim signoff/flagic.toml BENCH --corner C` of the committed circuit. The model's 
 marked as the model's. signoff/pending lists every row not met and every part not built, with
 its reason.
 
-The table is CI run 8: a clean-clone `.ci/run` of commit 756de35 (2026-12-25 from 08:35),
-green (exit 0, SIGNOFF OPEN: every row met but alternation_lp
-at fast, which is pending after three attempts; every drawn cell PASS; the three faults caught),
-3019 s in all, 2898 s of them flagic.toml's, over the 45-minute budget (pending ci-time). Two
-scratch runs of 90 us shared the machine for its first 45 minutes, and its records took 273.1
-CPU-minutes of ngspice (.ci/run prints each record's CPU).
+The table is CI run 10: a clean-clone `.ci/run` of commit bf6bd98 (2026-12-25 from 12:33, the
+machine otherwise idle), green (exit 0, SIGNOFF OPEN: every row met but alternation_lp at fast,
+which is pending after three attempts; every drawn cell PASS; the four faults caught), 2291 s
+in all (38.2 minutes, budget 45), 2270 s of them flagic.toml's; its records took 252.4
+CPU-minutes of ngspice (.ci/run prints each record's CPU, and names the records that a bench
+took from another's).
 
 | row | figure | limit | result (tt / slow / slow_hot / fast) | bench |
 |---|---|---|---|---|
-| typical_f0 | f0, band-pass, F = 7, Q code 16 | 19.4 to 20.6 kHz | **20041.4 Hz** (Q 3.980), tt only | typical, extracted |
-| f0_mismatch | f0 over 5 mismatch samples, tt | 19.4 to 20.6 kHz | 20004.8 to 20083.0 Hz | typical, extracted |
-| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20046.7 / 19978.5 / 19965.7 / 20128.3 Hz (code 16 at each) | trim, 35 us records, extracted |
-| q_trimmed | Q after trim | 3.8 to 4.2 | 3.989 / 3.982 / 3.981 / 3.986 | trim, extracted |
-| q_untrimmed (printed) | Q at code 16 at the trim's conditions | - | 3.989 / 3.979 / 3.979 / 4.011 | trim, extracted |
+| typical_f0 | f0, band-pass, F = 7, Q code 16 | 19.4 to 20.6 kHz | **20042.7 Hz** (Q 3.984), tt only | typical, extracted |
+| f0_mismatch | f0 over 5 mismatch samples, tt | 19.4 to 20.6 kHz | 20028.9 to 20078.4 Hz | typical, extracted |
+| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20046.4 / 19975.3 / 19963.1 / 20138.0 Hz (code 16 at each) | trim, 35 us records, extracted |
+| q_trimmed | Q after trim | 3.8 to 4.2 | 3.993 / 3.980 / 3.978 / 4.009 | trim, extracted |
+| q_untrimmed (printed) | Q at code 16 at the trim's conditions | - | 3.993 / 3.983 / 3.983 / 4.001 | trim, extracted |
 | phase_margin | worst of 32 held-clock loops | >= 55 deg | 62.51 / 63.89 / 61.84 / 59.88 deg (no loop unmeasured; DC points within 0.83 mV of VCM) | pm, extracted |
 | bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner | startup, extracted bias |
-| psr | gain at f0 over gain from AVDD | >= 40 dB | 56.70 / 60.71 / 58.86 / 47.66 dB | psrr, extracted |
-| supply_current | mean AVDD current, tt | <= 300 uA | 196.8 uA | idd, extracted |
-| model_f0 | model's f0 against the transistors' | <= 1.5 % | 0.107 / 0.158 / 0.099 / 0.075 % (the model's f0 20025.2 / 19946.9 / 19946.0 / 20113.2 Hz) | model, 35 us records |
+| psr | gain at f0 over gain from AVDD | >= 40 dB | 56.13 / 61.00 / 58.74 / 47.91 dB | psrr, extracted |
+| supply_current | mean AVDD current, tt | <= 300 uA | 197.3 uA | idd (psrr's quiet record), extracted |
+| model_f0 | model's f0 against the transistors' | <= 1.5 % | 0.087 / 0.129 / 0.072 / 0.067 % (the model's f0 20025.2 / 19946.9 / 19946.0 / 20113.2 Hz) | model, psrr's step records |
 | logic_bench, logic_reset | failures; unknown outputs after reset | 0 | 0; 0 | logic (Icarus) |
-| flow_setup_slack, flow_hold_slack, flow_violations | slow and fast, 5 % derate | >= 0 ns; 0 | 79.17 ns, 0.124 ns; 0 | flow (OpenROAD) |
+| flow_setup_slack, flow_hold_slack, flow_violations | slow and fast, 5 % derate | >= 0 ns; 0 | 79.18 ns, 0.124 ns; 0 | flow (OpenROAD) |
 | thd (stretch) | 500 mVpp, band-pass, 20 kHz, tt | < -50 dBc | -72.7 dBc (fundamental 455.1 mV) | thd, extracted |
 | noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise and sampled kT/C, tt | < 200 uVrms | 103.2 uVrms (estimate) | noise, extracted |
 
-Project rows (design reviews), CI run 8, extracted: the half-clock pattern at VOUT in
+Project rows (design reviews), CI run 10, extracted: the half-clock pattern at VOUT in
 band-pass, low-pass, high-pass and notch, tt / slow / slow_hot / fast: 0.291 / 0.455 / 0.189 /
-0.310, 0.232 / 0.383 / 0.134 / 0.243, 0.242 / 0.389 / 0.137 / 0.247, 0.357 / **0.537** / 0.256 /
-0.396 mV (row 0.5 mV; low-pass at fast missed and pending); in band-pass over the five mismatch
-samples at tt 0.221 to 0.312 mV (typical). Every mode has the shape of the mode table
-(mode_shape_errors 0). The notch is -47.9 / -42.4 / -47.9 / -55.1 dB deep at f0 at F = 7 (psrr).
-pm's DC points 0.32 to 0.83 mV off VCM (row 50 mV). CB over CA 1.000 (caps, schematic). At fast
-psrr's high-pass record stopped at reltol 3e-4 at the phase-2 edge and ran again at 1e-4 to its
-end (doc/design-notes.md, "The stops at the phase-2 edge").
+0.311, 0.232 / 0.382 / 0.135 / 0.243, 0.242 / 0.389 / 0.137 / 0.247, 0.353 / **0.537** / 0.255 /
+0.395 mV (row 0.5 mV; low-pass at fast missed and pending); in band-pass over the five mismatch
+samples at tt 0.245 to 0.302 mV (typical). Every mode has the shape of the mode table
+(mode_shape_errors 0). The notch is -49.7 / -42.3 / -47.6 / -52.4 dB deep at f0 at F = 7 (psrr).
+pm's DC points 0.32 to 0.83 mV off VCM (row 50 mV). CB over CA 1.000 (caps, schematic). Through
+a 1 ms supply ramp VSW stays 0.20 to 0.47 V above the switched signals once AVDD passes 1 V
+(row vsw_slow_ramp, startup). VOUT is within 0.1 mV of its end-of-phase value from 421.4 /
+380.7 / 374.1 / 409.7 ns into each 500 ns phase, and 184.7 / 81.6 / 36.9 / 133.2 uV from it at
+400 ns (flagic valid on psrr's band-pass step). At tt psrr's high-pass and notch records stopped
+at reltol 3e-4 at the phase-2 edge and ran again at 1e-4 to their end, the notch's quiet twin
+with them (doc/design-notes.md, "The stops at the phase-2 edge").
 
 The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp 94.5 x 51.4 um
 with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
@@ -91,7 +95,7 @@ with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
 59.8 x 76.0 um, effective conductance 1.033 to 1.047 of the ideal. The switch rail rejects AVDD
 by 34.3 to 36.8 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim); through the
 10 us power-up ramp VSW stays above VCM and the op-amp outputs at every corner (startup, CI run
-8). doc/crossings.md holds the block benches at the crossings of the supply and temperature
+10). doc/crossings.md holds the block benches at the crossings of the supply and temperature
 ranges.
 
 ![band-pass step at typical](doc/typical_step.png)
