@@ -298,4 +298,7 @@ Repairs asked by the review of the drawn core and the model's first cut
      - records of one content simulated once for every bench (benches/records.py); typical,
        idd and model on psrr's records; the trim pair at slow and slow_hot one record each;
        the tests and the drawn blocks' configurations beside flagic.toml (doc/design-notes.md,
-       "CI time: the load, the queue and the fit records"); the table of CPU a record: open
+       "CI time: the load, the queue and the fit records"); the table of CPU a record from
+       CI run 10 in doc/ci_cpu.md: 252.4 CPU-minutes, about 268 with flagic_caps' estimate and
+       the second model fault; CI run 10 38.2 minutes, about 49 at CI run 9's slower speed
+       (packing 6.7 of 8 cores)
