@@ -45,7 +45,7 @@ def main():
             ("modes_2", {"mode": 2, "vstep": 0.1}, RINGING),
             ("modes_3", {"mode": 3, "vstep": 0.1}, RINGING),
             ("modes_3_quiet", {"mode": 3}, NOTCH_QUIET)]
-    raws = as_twins(jobs, side_by_side(jobs), NOTCH_PAIR)
+    raws = as_twins(jobs, side_by_side(jobs, [NOTCH_PAIR]), NOTCH_PAIR)
     figures(["flagic", "psr", *raws[:3], "--amp", "0.02"], echo=True)
     figures(["flagic", "modes", raws[0], *raws[3:6], "--notch-quiet", raws[6]], echo=True)
     figures(["flagic", "valid", raws[0], "--at", "400e-9"], echo=True)

@@ -189,7 +189,7 @@ def record(name, params, tran=RINGING, header=None, options="", chain=1, saves=S
             shutil.copyfile(store / "record.raw", raw)
             (RUN / f"{name}.log").write_text(
                 f"records: {name} is the record {made['name']} of {made['run']} (build/records/"
-                f"{key}), simulated once for both; its CPU is counted there\n")
+                f"{key}), simulated once; its CPU is counted there\n")
             if made["reran"]:
                 RERUN.append(name)
             return raw
@@ -213,6 +213,7 @@ def simulate_record(name, params, tran, header, options, chain, saves):
         # signoff voids a run whose output carries ngspice's stop: the note goes in the logs
         (RUN / f"{name}.log").rename(RUN / f"{name}.stopped.txt")
         RERUN.append(name)
+        start_twin(name)
         raw.unlink(missing_ok=True)
         simulate(name, deck(name, params, tran, header, f"{options}\n{TIGHT}", saves), chain=chain)
     if not raw.exists():
@@ -226,11 +227,30 @@ SIDE_BY_SIDE = 4     # records of one bench at once: psrr's seven records side b
                      # records run beside its ripple pair, which is twice as long
 
 
-def side_by_side(jobs):
-    """Run records (name, params, tran[, header[, options[, chain[, saves]]]]), at most SIDE_BY_SIDE at once, in
-    the order given; return their raw files in that order."""
+def side_by_side(jobs, twins=()):
+    """Run records (name, params, tran[, header[, options[, chain[, saves]]]]), at most
+    SIDE_BY_SIDE at once, in the order given; return their raw files in that order. twins: pairs
+    of names whose records make a difference (one setting: see start_twin and as_twins)."""
+    for pair in twins:
+        first, second = (next(job for job in jobs if job[0] == n) for n in pair)
+        TWIN_OF[first[0]], TWIN_OF[second[0]] = second, first
     with ThreadPoolExecutor(max_workers=min(len(jobs), SIDE_BY_SIDE)) as pool:
         return list(pool.map(lambda job: record(*job), jobs))
+
+
+TWIN_OF = {}     # a record's name -> its twin's job, for the pairs that side_by_side is given
+EARLY = []       # threads running a twin again at TIGHT beside its partner's own rerun
+
+
+def start_twin(name):
+    """Where the stopped record `name` has a twin, run the twin again at TIGHT now, under the
+    name TWIN_tight, beside name's own rerun: as_twins then finds it by its content."""
+    job = TWIN_OF.get(name)
+    if job is not None:
+        thread = threading.Thread(target=record, args=(f"{job[0]}_tight", job[1], job[2], None,
+                                                       TIGHT, 1, *job[6:7]))
+        thread.start()
+        EARLY.append(thread)
 
 
 def as_twins(jobs, raws, pair):

@@ -25,6 +25,8 @@ def tree(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "SHARED", tmp_path / "build" / "records")
     monkeypatch.setattr(records, "NETLIST", str(netlist))
     monkeypatch.setattr(records, "RERUN", [])
+    monkeypatch.setattr(records, "TWIN_OF", {})
+    monkeypatch.setattr(records, "EARLY", [])
     runs = []
 
     def simulate(name, text, may_stop=False, chain=1):
@@ -109,3 +111,31 @@ def test_comments_do_not_make_another_record(tree):
     bench("trim_slow_hot")
     records.record("trim_q16", {"qcode": 16}, records.RINGING, "* slow_hot\n.temp 27\n")
     assert runs == ["trim_q16"]
+
+
+def test_a_stopped_record_starts_its_twin_again_at_once(tree, monkeypatch):
+    """psrr's notch pair: the notch record stops at the configuration's reltol, so its quiet
+    twin runs again at TIGHT beside the notch's own rerun, and as_twins takes that run."""
+    _, _, runs, bench = tree
+    run = bench("psrr")
+    monkeypatch.setattr(records, "HEADER", "* tt\n")
+    stand_in = records.simulate
+
+    def simulate(name, text, may_stop=False, chain=1):
+        if name == "n" and may_stop:
+            runs.append("n stopped")
+            (records.RUN / f"{name}.log").write_text(f"{records.STOP}\n")
+            return None
+        return stand_in(name, text, may_stop, chain)
+
+    monkeypatch.setattr(records, "simulate", simulate)
+    jobs = [("n", {"mode": 3, "vstep": 0.1}, records.RINGING),
+            ("q", {"mode": 3}, ".tran 20n 45u 0 50n")]
+    raws = records.side_by_side(jobs, [("n", "q")])
+    for thread in records.EARLY:
+        thread.join()
+    raws = records.as_twins(jobs, raws, ("n", "q"))
+    assert sorted(runs) == ["n", "n stopped", "q", "q_tight"]
+    assert records.TIGHT in raws[0].read_text() and records.TIGHT in raws[1].read_text()
+    assert "is the record q_tight" in (run / "q.log").read_text()
+    assert (run / "q.first.txt").exists() and (run / "n.stopped.txt").exists()
