@@ -288,6 +288,11 @@ Repairs asked by the review of the drawn core and the model's first cut
        (tests/test_spice.py; 5.7um is 5.7u); flagic overload refuses a truncated file and a
        backward time (tests/test_overload.py); the pending row bench-opamp-crossings restored;
        the README lists the tools make test needs. The Makefile's layout dependencies: open
+   * - 6b
+     - noise estimate without the folded wideband noise
+     - benches/noise.sp adds the held-clock noise above fclk/2 (to 200 MHz), folded into the
+       band by its share of fclk/2: vn_fold_uvrms 35.1, vn_uvrms_estimate 109.0 uVrms against
+       103.2 (sim at tt; doc/design-notes.md, "The noise estimate's folded part")
    * - 8
      - when VOUT is valid for the ADC
      - flagic valid (tests/test_valid.py, settling records of known answer), printed by psrr
