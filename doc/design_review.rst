@@ -288,6 +288,11 @@ Repairs asked by the review of the drawn core and the model's first cut
        (tests/test_spice.py; 5.7um is 5.7u); flagic overload refuses a truncated file and a
        backward time (tests/test_overload.py); the pending row bench-opamp-crossings restored;
        the README lists the tools make test needs. The Makefile's layout dependencies: open
+   * - 6a
+     - the op-amp's n-well on TAIL left out of the extraction
+     - 100 fF from TAIL to AVSS in each op-amp (estimate from the kit's well-junction model),
+       psr at fast 47.49 dB against 47.91 dB (scratch records; doc/design-notes.md, "The
+       op-amp's n-well on TAIL")
    * - 6b
      - noise estimate without the folded wideband noise
      - benches/noise.sp adds the held-clock noise above fclk/2 (to 200 MHz), folded into the
