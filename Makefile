@@ -92,9 +92,12 @@ pytest: build/.setup
 # The drawn core: one Magic Tcl script a cell, written into build/layout/.
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+
+# flagic_fbrh is drawn by flagic_fbr's script with the half cell's array.
+build/layout/flagic_fbrh.gds: layout/flagic_fbr.tcl
 
 layout-png: layout
 	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/layout_$$c.png || exit 1; done
