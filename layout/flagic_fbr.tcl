@@ -7,21 +7,29 @@
 # to a fixed node adds fclk C, one between a top and a bottom plate 4 fclk C, as much as the
 # capacitor itself. So the top plates and their switches are above the array and the bottom
 # plates and theirs below it, and no top-plate wire runs beside a bottom-plate wire.
-# - Capacitor array: the 5.7 x 5.7 um cap_cmim units (Metal5 bottom plates 6.9 um, 7.5 um pitch)
-#   of the four bit groups in two core rows, common centroid: the full cell's rows are
-#   K3 K3 K2 K0 K1 K2 K3 K3 over K3 K3 K2 K1 K0 K2 K3 K3, every group's centroid at the centre;
-#   the half cell's K3 K2 K0 K3 over K3 K1 K2 K3 (K3, K2 at the centre, K0 and K1 half a pitch
-#   off each way). A ring of dummy units (both plates on AVSS, so LVS drops them) surrounds the
-#   core. The bottom plates leave through Metal5 tabs into the 2.2 um gap below the core (and
-#   the 1.2 um gap between its rows), so each Via4 is 1.1 um from every MIM (Magic's MIM.i).
+# - Capacitor array: the 5.7 x 5.7 um cap_cmim units (Metal5 bottom plates 6.9 um, 8.2 um pitch)
+#   in one core row, one unit a column, common centroid: the full cell's row is
+#   K3 K3 K3 K3 K2 K2 K1 K0 K0 K1 K2 K2 K3 K3 K3 K3, every group's centroid at the centre; the
+#   half cell's K3 K3 K2 K0 K1 K2 K3 K3 (K3, K2 at the centre, K0 and K1 half a pitch off it
+#   each way). A stray between plates of two groups carries charge only when one of them is
+#   off, so every unit sees the same neighbours: a ring of dummy units (both plates on AVSS, so
+#   LVS drops them) around the row, and between every two columns an AVSS fence of Metal5
+#   (between the plates) and TopMetal2 (between the top-plate lines, from the bottom dummy row,
+#   where a TopVia2 ties it to the ring, to above the lines' ends). Each unit has the same
+#   lines and switches, in its own column. The bottom plates leave through Metal5 tabs into the
+#   2.2 um gap below the core, so each Via4 is 1.1 um from every MIM (Magic's MIM.i).
 # - Top plates: TopMetal2 lines (TopVia2 on the unit's TopMetal1 contact) up across the top
-#   dummy row and the NMOS strap rows to the group's Metal3 bus between the NMOS and PMOS rows.
-#   Bottom plates: Metal4 lines down to the group's bus below.
-# - Switches: for each column of two units, above it a 4-finger NMOS and PMOS chain of 0.3/0.45
-#   for its top plates (A t B t A, t a top plate: S1 and S3 share each top-plate diffusion),
-#   below it the same for its bottom plates (A b B b A: S4 and S2 share each). One transmission-gate unit a capacitor unit and
+#   dummy row, a via stack to Metal4 above it, and a Metal4 line across the NMOS strap rows to
+#   the group's Metal3 bus between the NMOS and PMOS rows.
+#   Bottom plates: Metal4 lines down to the group's bus below. The buses of the four groups lie
+#   on alternate tracks 1.2 um apart, with AVSS shields between and around them; each bus is
+#   16.2 um a unit long, centred on its group's switches, so that its stray to the shields is
+#   the same per unit in every group (the small groups' buses are stubs).
+# - Switches: for each column, above it a 2-finger NMOS and PMOS chain of 0.3/0.45 for its top
+#   plate (A t B, t the top plate: S1 and S3 share its diffusion), below it the same for its
+#   bottom plate (A b B: S4 and S2 share it). One transmission-gate unit a capacitor unit and
 #   plate, as in the schematic; the shared diffusion is its ad = 0.057p. Between each NMOS and
-#   PMOS row only the plates' Metal2 lines and their buses; gates and A, B leave on the far sides.
+#   PMOS row only the plates' Metal2 lines and the buses; gates and A, B leave on the far sides.
 # - Phase lines K*P* as Metal3 straps across the switch rows (P1, P2 beside the NMOS rows, P1B,
 #   P2B beside the PMOS rows), A and B as Metal3 buses; the rows above and below the array meet
 #   on Metal2 connectors at its sides. NMOS bulk: substrate tap strips (AVSS); PMOS: n-wells on
@@ -29,8 +37,8 @@
 
 if {![info exists fbr_cell]} {
     set fbr_cell flagic_fbr
-    # group (0..3 = K0..K3) of each core unit: upper row, then lower row
-    set fbr_rows {{3 3 2 0 1 2 3 3} {3 3 2 1 0 2 3 3}}
+    # group (0..3 = K0..K3) of each core unit, left to right
+    set fbr_rows {3 3 3 3 2 2 1 0 0 1 2 2 3 3 3 3}
 }
 
 # --- small helpers (um) ---
@@ -54,20 +62,22 @@ proc pin {name layer x1 y1 x2 y2 {isport 1}} {
     if {$isport} { select area label; port make; select clear }
 }
 
-set ncore [llength [lindex $fbr_rows 0]]
-set P 7.5                       ;# unit pitch
+set ncore [llength $fbr_rows]
+set P 8.2                       ;# unit pitch
 set U 6.9                       ;# Metal5 plate
 set ncol [expr {$ncore + 2}]
 set W [expr {$ncol * $P - 0.6}] ;# array width
-# plate rows, bottom to top: dummy, lower core row, upper core row, dummy
-set yrow [list 0.0 9.1 17.2 26.3]
-set ytop [expr {[lindex $yrow 3] + $U}]
+# plate rows, bottom to top: dummy, core, dummy
+set yrow [list 0.0 9.1 18.2]
+set ytop [expr {[lindex $yrow 2] + $U}]
 # switch rows, as distances from the array's edge (above: ytop + d, below: -d)
 set dpt 1.0                     ;# substrate tap strip
 set dn 8.5                      ;# NMOS chain; its straps (k = 0..7) at dn - dk - 0.48 k
-set dbus 9.5                    ;# plate buses of groups 0..3 at dbus + 0.48 g
-set dp 13.0                     ;# PMOS chain; its straps at dp + dk + 0.48 k
-set dnt 20.5                    ;# n-well tap strip
+set dbus 9.5                    ;# bus tracks j = 0..8 at dbus + dtr j: group g's at j = 2 g + 1,
+set dtr 1.2                     ;# the AVSS shields at even j
+set dp [expr {$dbus + 8 * $dtr + 1.66}]  ;# PMOS chain; its straps at dp + dk + 0.48 k
+set dnt [expr {$dp + 7.5}]      ;# n-well tap strip
+set hbus 8.1                    ;# half a bus's length a unit
 set dA 1.1                      ;# A bus from its chain: A and B leave their diffusions on short
 set dB 2.4                      ;# stubs (not beside the gates' stubs), 1 um apart
 set dk 3.3                      ;# first strap from its chain
@@ -89,11 +99,14 @@ set ccapr [magic::gencell_makecell sg13g2::cap_cmim w 5.7 l 5.7 ccov -43.4]
 # chains with their gate contacts on the side of their straps; the diffusion's centre is
 # 0.095 um from the cell's origin, away from the contacts (placed below with that offset)
 foreach {nm dev tc bc} {nt sg13_hv_nmos 0 1  nb sg13_hv_nmos 1 0  pt sg13_hv_pmos 1 0  pb sg13_hv_pmos 0 1} {
-    set chain($nm) [magic::gencell_makecell sg13g2::$dev w 0.3 l 0.45 nf 4 m 1 guard 0 \
+    set chain($nm) [magic::gencell_makecell sg13g2::$dev w 0.3 l 0.45 nf 2 m 1 guard 0 \
                     topc $tc botc $bc viasrc 0 viadrn 0 viagate 0]
 }
+# Any error stops the script with exit status 1 (Magic itself would exit 0) and leaves no GDS.
+if {[catch {
+
 # a fresh cell, not the one an earlier run saved
-file delete -force $fbr_cell.mag
+file delete -force $fbr_cell.mag $fbr_cell.gds
 load $fbr_cell
 box values 0 0 0 0
 
@@ -105,16 +118,16 @@ proc unit {cell gr gc} {
 }
 proc isdummy {gr gc} {
     global ncol
-    return [expr {$gr == 0 || $gr == 3 || $gc == 0 || $gc == $ncol - 1}]
+    return [expr {$gr == 0 || $gr == 2 || $gc == 0 || $gc == $ncol - 1}]
 }
-for {set gr 0} {$gr < 4} {incr gr} {
+for {set gr 0} {$gr < 3} {incr gr} {
     for {set gc 0} {$gc < $ncol} {incr gc} {
         if {[isdummy $gr $gc]} { unit $ccap $gr $gc }
     }
 }
 # dummy ring: Metal5 tabs and TopMetal1 strips between neighbouring dummies; one TopVia1 on the
 # outside of the lower left dummy (1.19 um from its MIM contact) and a stack to the AVSS connector
-for {set gr 0} {$gr < 4} {incr gr} {
+for {set gr 0} {$gr < 3} {incr gr} {
     for {set gc 0} {$gc < $ncol} {incr gc} {
         if {![isdummy $gr $gc]} continue
         set x0 [expr {$gc * $P}]
@@ -125,7 +138,7 @@ for {set gr 0} {$gr < 4} {incr gr} {
             rect metal5 [expr {$x0 + $U - 0.1}] [expr {$cy - 1}] [expr {$x0 + $P + 0.1}] [expr {$cy + 1}]
             rect metal6 [expr {$x0 + 5.9}] [expr {$cy - 0.82}] [expr {$x0 + $P + 1.0}] [expr {$cy + 0.82}]
         }
-        if {$gr < 3 && [isdummy [expr {$gr + 1}] $gc]} {
+        if {$gr < 2 && [isdummy [expr {$gr + 1}] $gc]} {
             set y1 [lindex $yrow [expr {$gr + 1}]]
             rect metal5 [expr {$cx - 1}] [expr {$y0 + $U - 0.1}] [expr {$cx + 1}] [expr {$y1 + 0.1}]
             rect metal6 [expr {$cx - 0.82}] [expr {$y0 + 5.9}] [expr {$cx + 0.82}] [expr {$y1 + 1.0}]
@@ -141,72 +154,51 @@ foreach v {via4 via3 via2} { via $v [xcl AVSS] 3.45 }
 
 # --- core columns ---
 # Local x (left-handed column, from the plate's left edge); the right half is mirrored,
-# x -> 6.9 - x. Chain diffusion k (0..4) at 3.45 + (k - 2) 0.83.
-proc xk {k} { return [expr {3.45 + ($k - 2) * 0.83}] }
-set yr1 [lindex $yrow 1]; set yr0 [lindex $yrow 2]
-set yc1 [expr {$yr1 + $U / 2}]; set yc0 [expr {$yr0 + $U / 2}]
+# x -> 6.9 - x. Chain diffusion k (0..nf) at 3.45 + (k - nf / 2) 0.83.
+proc xk {k nf} { return [expr {3.45 + ($k - $nf / 2.0) * 0.83}] }
+# bus track of group g above (s = 1) and below (s = -1) the array
+proc jbus {s g} { return [expr {2 * $g + 1}] }
+proc ytrack {s j} {
+    global ytop dbus dtr
+    return [expr {$s > 0 ? $ytop + $dbus + $dtr * $j : -$dbus - $dtr * $j}]
+}
+set yr [lindex $yrow 1]
+set ys4 [expr {$ytop + 2.0}]    ;# top plates' TopMetal2 to Metal4 stacks
+set yc [expr {$yr + $U / 2}]
+set nf 2                        ;# fingers a chain
 set xs {}                       ;# x of each plate net's connections, for its bus
+set units {}                    ;# units of each group
+set lines {}                    ;# x range of each column's TopMetal2 line
 for {set c 0} {$c < $ncore} {incr c} {
-    set g0 [lindex $fbr_rows 0 $c]
-    set g1 [lindex $fbr_rows 1 $c]
+    set g [lindex $fbr_rows $c]
     set x0 [expr {($c + 1) * $P}]
     set mir [expr {$c >= $ncore / 2}]
     set X [list apply {{x0 mir x} { expr {$mir ? $x0 + 6.9 - $x : $x0 + $x} }} $x0 $mir]
-    set ybT [expr {$ytop + $dbus}]
-    set ybB [expr {-$dbus}]
-    if {$g0 == $g1} {
-        # one group: one TopMetal2 line over both units; bottom plates joined by a Metal5 tab
-        # across the gap between the rows, one exit below
-        set plates(T) [list T$g0 T$g0]
-        set plates(B) [list B$g0 B$g0]
-        set cl [expr {$mir ? $ccapr : $ccapl}]
-        unit $cl 1 [expr {$c + 1}]
-        unit $cl 2 [expr {$c + 1}]
-        set yst [expr {$ybT + 0.48 * $g0}]
-        rect metal7 [{*}$X 1.0] [expr {$yc1 - 0.95}] [{*}$X 3.0] [expr {$yst + 1.0}]
-        via via6 [{*}$X 2.0] $yc1
-        via via6 [{*}$X 2.0] $yc0
-        set stacks [list [list 2.0 $g0]]
-        rect metal5 [{*}$X 2.45] [expr {$yr1 + $U - 0.05}] [{*}$X 4.45] [expr {$yr0 + 0.05}]
-        set exits [list [list 6.1 $yr1 $g0]]
-    } else {
-        # two groups: the lower unit's top-plate line steps aside over the upper unit; the upper
-        # unit's bottom plate leaves into the gap between the rows and passes under the lower
-        set plates(T) [list T$g1 T$g0]
-        set plates(B) [list B$g1 B$g0]
-        unit [expr {$mir ? $ccapr : $ccapl}] 1 [expr {$c + 1}]
-        unit [expr {$mir ? $ccapl : $ccapr}] 2 [expr {$c + 1}]
-        rect metal7 [{*}$X 4.1] [expr {$yc0 - 0.95}] [{*}$X 6.1] [expr {$ybT + 0.48 * $g0 + 1.0}]
-        via via6 [{*}$X 5.1] $yc0
-        rect metal7 [{*}$X 0.8] [expr {$yc1 - 0.95}] [{*}$X 2.8] [expr {$yr0 + 0.95}]
-        rect metal7 [{*}$X 0.1] [expr {$yr1 + $U - 0.1}] [{*}$X 2.1] [expr {$ybT + 0.48 * $g1 + 1.0}]
-        via via6 [{*}$X 1.8] $yc1
-        set stacks [list [list 1.1 $g1] [list 5.1 $g0]]
-        set exits [list [list 0.8 $yr1 $g1] [list 6.1 $yr0 $g0]]
-    }
-    # top plates: TopMetal2 -> TopVia2 -> TopMetal1 -> TopVia1 -> Metal5 -> Via4 -> Metal4 ->
-    # Via3 -> the group's Metal3 bus
-    foreach s $stacks {
-        lassign $s sx g
-        set x [{*}$X $sx]
-        set y [expr {$ybT + 0.48 * $g}]
-        rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        foreach v {via6 via5 via4 via3} { via $v $x $y }
-        dict lappend xs T$g $x
-    }
+    unit [expr {$mir ? $ccapr : $ccapl}] 1 [expr {$c + 1}]
+    dict incr units $g
+    lappend lines [lsort -real [list [{*}$X 1.0] [{*}$X 3.0]]]
+    set yst [ytrack 1 [jbus 1 $g]]
+    set ysb [ytrack -1 [jbus -1 $g]]
+    # top plate: TopMetal2 up across the top dummy row -> TopVia2 -> TopMetal1 -> TopVia1 ->
+    # Metal5 -> Via4 -> Metal4, 2 um above the array (1.64 um of TopMetal1 space from the dummies'
+    # contacts); a Metal4 line up to Via3 on the group's Metal3 bus
+    set x [{*}$X 2.0]
+    rect metal7 [{*}$X 1.0] [expr {$yc - 0.95}] [{*}$X 3.0] [expr {$ys4 + 0.95}]
+    via via6 $x $yc
+    rect metal5 [expr {$x - 0.4}] [expr {$ys4 - 0.4}] [expr {$x + 0.4}] [expr {$ys4 + 0.4}]
+    rect metal4 [expr {$x - 0.2}] [expr {$ys4 - 0.2}] [expr {$x + 0.2}] [expr {$ys4 + 0.2}]
+    rect metal4 [expr {$x - 0.15}] $ys4 [expr {$x + 0.15}] [expr {$yst + 0.15}]
+    foreach v {via6 via5 via4} { via $v $x $ys4 }
+    via via3 $x $yst
+    dict lappend xs T$g $x
     # bottom plates: a Metal5 tab down from the unit, Via4 0.6 um below its edge, Metal4 down to
     # the group's bus
-    foreach e $exits {
-        lassign $e ex ey g
-        set x [{*}$X $ex]
-        set yb [expr {$ybB - 0.48 * $g}]
-        rect metal5 [expr {$x - 0.4}] [expr {$ey - 0.9}] [expr {$x + 0.4}] [expr {$ey + 0.05}]
-        rect metal4 [expr {$x - 0.15}] [expr {$ey - 0.45}] [expr {$x + 0.15}] [expr {$yb - 0.15}]
-        via via4 $x [expr {$ey - 0.6}]
-        via via3 $x $yb
-        dict lappend xs B$g $x
-    }
+    set x [{*}$X 6.1]
+    rect metal5 [expr {$x - 0.4}] [expr {$yr - 0.9}] [expr {$x + 0.4}] [expr {$yr + 0.05}]
+    rect metal4 [expr {$x - 0.15}] [expr {$yr - 0.45}] [expr {$x + 0.15}] [expr {$ysb - 0.15}]
+    via via4 $x [expr {$yr - 0.6}]
+    via via3 $x $ysb
+    dict lappend xs B$g $x
     # switch chains: s = 1 above the array (top plates), -1 below (bottom plates)
     set cx [expr {$x0 + 3.45}]
     foreach s {1 -1} side {T B} nm {nt nb} pm {pt pb} {
@@ -214,10 +206,10 @@ for {set c 0} {$c < $ncore} {incr c} {
         set yp [expr {$s > 0 ? $ytop + $dp : -$dp}]
         getcell $chain($nm) child 0 0 parent [f3 $cx]um [f3 [expr {$yn - 0.095 * $s}]]um
         getcell $chain($pm) child 0 0 parent [f3 $cx]um [f3 [expr {$yp + 0.095 * $s}]]um
-        set diff [list A [lindex $plates($side) 0] B [lindex $plates($side) 1] A]
+        set diff [list A $side$g B]
         if {$mir} { set diff [lreverse $diff] }
-        for {set k 0} {$k < 5} {incr k} {
-            set x [expr {$x0 + [xk $k]}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$x0 + [xk $k $nf]}]
             set d [lindex $diff $k]
             foreach y [list $yn $yp] {
                 rect metal1 [expr {$x - 0.3}] [expr {$y - 0.11}] [expr {$x + 0.3}] [expr {$y + 0.11}]
@@ -233,17 +225,16 @@ for {set c 0} {$c < $ncore} {incr c} {
             } else {
                 # plate: one Metal2 line from the NMOS to the PMOS diffusion, Via2 to its bus
                 rect metal2 [expr {$x - 0.1}] [expr {$yn - 0.145 * $s}] [expr {$x + 0.1}] [expr {$yp + 0.145 * $s}]
-                via via2 $x [expr {$s > 0 ? $ybT + 0.48 * [string index $d 1] : $ybB - 0.48 * [string index $d 1]}]
+                via via2 $x [ytrack $s [jbus $s $g]]
                 dict lappend xs $d $x
             }
         }
         # gates: finger f between diffusions f and f + 1; S1 (top plate to A) and S2 (bottom
         # plate to B) close in phase 1, S3 and S4 in phase 2; strap k = 2 g + phase - 1
-        for {set f 0} {$f < 4} {incr f} {
-            set x [expr {$x0 + 3.45 + ($f - 1.5) * 0.83}]
+        for {set f 0} {$f < $nf} {incr f} {
+            set x [expr {$x0 + 3.45 + ($f - ($nf - 1) / 2.0) * 0.83}]
             set a [lindex $diff $f]; set b [lindex $diff [expr {$f + 1}]]
             if {$a eq "A" || $a eq "B"} { set o $a; set pl $b } else { set o $b; set pl $a }
-            set g [string index $pl 1]
             set ph [expr {([string index $pl 0] eq "T") == ($o eq "A") ? 1 : 2}]
             set k [expr {2 * $g + $ph - 1}]
             foreach y0 [list $yn $yp] sg [list [expr {-$s}] $s] {
@@ -256,6 +247,25 @@ for {set c 0} {$c < $ncore} {incr c} {
             }
         }
     }
+}
+
+# --- AVSS fences between the columns ---
+# Metal5 in the 1.3 um between neighbouring plates, from the bottom dummy row to the top one
+# (over the ring's Metal5 tabs); TopMetal2 2 um from each column's line, from the bottom dummy
+# row to above the lines' ends, with a TopVia2 onto the ring's TopMetal1 strip below
+for {set gc 0} {$gc < $ncol - 1} {incr gc} {
+    rect metal5 [expr {$gc * $P + $U + 0.45}] 0 [expr {($gc + 1) * $P - 0.45}] $ytop
+}
+set yf [expr {$ys4 + 2.0}]
+set edges [list [expr {[lindex $lines 0 0] - 4.2}]]
+foreach l $lines { lappend edges [lindex $l 0] [lindex $l 1] }
+lappend edges [expr {[lindex $lines end 1] + 6.2}]
+foreach {r l} $edges {
+    set x1 [expr {$r + 2.0}]
+    set x2 [expr {$l - 2.0}]
+    if {$r == [lindex $edges 0]} { set x1 $r }
+    rect metal7 $x1 0 $x2 $yf
+    via via6 [expr {$x1 + 1.1}] [expr {$U / 2}]
 }
 
 # --- straps, buses, taps, wells, connectors ---
@@ -300,13 +310,28 @@ foreach s {1 -1} {
 }
 foreach j {0 1 2 3 4 5 6 7 AVSS A B} { rect metal2 [expr {[xcl $j] - 0.1}] $ymin [expr {[xcl $j] + 0.1}] $ymax }
 for {set j 0} {$j < 9} {incr j} { rect metal2 [expr {[xcr $j] - 0.1}] $ymin [expr {[xcr $j] + 0.1}] $ymax }
-# plate buses
+# plate buses: group g's on track 2 g + 1, hbus a unit each way from its switches' centre; the
+# AVSS shields on the even tracks, from the AVSS connector to the longest bus's end
+set xend 0
 dict for {d x} $xs {
     set g [string index $d 1]
-    set y [expr {[string index $d 0] eq "T" ? $ytop + $dbus + 0.48 * $g : -$dbus - 0.48 * $g}]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$x] - 0.3}] [expr {$y - 0.12}] \
-                [expr {[tcl::mathfunc::max {*}$x] + 0.3}] [expr {$y + 0.12}]
+    set s [expr {[string index $d 0] eq "T" ? 1 : -1}]
+    set y [ytrack $s [jbus $s $g]]
+    set xm [expr {([tcl::mathfunc::min {*}$x] + [tcl::mathfunc::max {*}$x]) / 2}]
+    set h [expr {$hbus * [dict get $units $g]}]
+    if {[tcl::mathfunc::min {*}$x] - 0.3 < $xm - $h || [tcl::mathfunc::max {*}$x] + 0.3 > $xm + $h} {
+        error "bus $d is shorter than its switches' span ($x)"
+    }
+    rect metal3 [expr {$xm - $h}] [expr {$y - 0.12}] [expr {$xm + $h}] [expr {$y + 0.12}]
     set ypl($d) [list [expr {[tcl::mathfunc::max {*}$x] + 0.1}] $y]
+    set xend [expr {max($xend, $xm + $h)}]
+}
+foreach s {1 -1} {
+    for {set j 0} {$j < 9} {incr j 2} {
+        set y [ytrack $s $j]
+        rect metal3 [expr {[xcl AVSS] - 0.15}] [expr {$y - 0.12}] [expr {$xend + 0.5}] [expr {$y + 0.12}]
+        via via2 [xcl AVSS] $y
+    }
 }
 foreach v $vias { rect {*}$v }
 
@@ -329,6 +354,13 @@ foreach d [dict keys $xs] {
 }
 
 select top cell
+puts "$fbr_cell bbox (um): [box values]"
 writeall force $fbr_cell $ccap $ccapl $ccapr {*}[lmap n {nt nb pt pb} {set chain($n)}]
 gds write $fbr_cell
+
+} err]} {
+    puts stderr "[file tail [info script]]: $err\n$::errorInfo"
+    file delete -force $fbr_cell.gds
+    exit 1
+}
 quit -noprompt
