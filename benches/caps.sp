@@ -5,7 +5,7 @@ flagic caps: CA, CB, CD, CE and the Q half-arrays of flagic_caps in units, from 
 * plate's source over 2 pi f is the capacitance between the two. One lone 5.7 x 5.7 um cap_cmim,
 * driven alike, is the unit u.
 * Figures:
-*   ca_u, cb_u        CA (n4 to V2) and CB (n5 to V1) in units (535 drawn)
+*   ca_u, cb_u        CA (n4 to V2) and CB (n5 to V1) in units (562 drawn)
 *   cb_over_ca        CB / CA: the mode table's C = CA = CB
 *   cxa_u, cxb_u      each Q half-array at code 16, near side to far side (45 + 16 units)
 *   cd_u, ce_u        CD and CE, each top plate to the common far plate (30 and 44 units)

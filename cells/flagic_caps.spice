@@ -3,19 +3,19 @@
 * ============================================================================================
 * One unit u = cap_cmim 5.7 x 5.7 um; an element of N units is one instance, m = N.
 .subckt flagic_caps CAT CAB CBT CBB XAN XAF XBN XBF CDT CET CDEB Q0 Q0B Q1 Q1B Q2 Q2B Q3 Q3B Q4 Q4B AVDD AVSS
-* CA (n4 to V2), CB (n5 to V1): 535u each, bottom plates on the outputs
-XCA CAT CAB cap_cmim w=5.7u l=5.7u m=535
-XCPCA CAB AVSS cparasitic c=214f
-XCB CBT CBB cap_cmim w=5.7u l=5.7u m=535
-XCPCB CBB AVSS cparasitic c=214f
+* CA (n4 to V2), CB (n5 to V1): 562u each, bottom plates on the outputs
+XCA CAT CAB cap_cmim w=5.7u l=5.7u m=562
+XCPCA CAB AVSS cparasitic c=225f
+XCB CBT CBB cap_cmim w=5.7u l=5.7u m=562
+XCPCB CBB AVSS cparasitic c=225f
 * CD (n3) and CE (n5) to VCM: CD damps the half-clock pattern; CE = CD + 14u balances n5
 * against n3 for the notch (design review R12; the 14u from the notch records, design notes)
 XCD CDT CDEB cap_cmim w=5.7u l=5.7u m=30
 XCE CET CDEB cap_cmim w=5.7u l=5.7u m=44
 XCPCDE CDEB AVSS cparasitic c=29.6f
-* CXA: fixed part 45u (CE - CD damps like Cx: Q(16) near 4)
-XCXAF XAN XAF cap_cmim w=5.7u l=5.7u m=45
-XCPCXAF XAF AVSS cparasitic c=18f
+* CXA: fixed part 48u (CE - CD damps like Cx: Q(16) near 4)
+XCXAF XAN XAF cap_cmim w=5.7u l=5.7u m=48
+XCPCXAF XAF AVSS cparasitic c=19.2f
 * bit Q0: 1u, switched on the far side
 XCXA0 XAN XA0 cap_cmim w=5.7u l=5.7u
 XCPCXA0 XA0 AVSS cparasitic c=0.4f
@@ -41,9 +41,9 @@ XCXA4 XAN XA4 cap_cmim w=5.7u l=5.7u m=16
 XCPCXA4 XA4 AVSS cparasitic c=6.4f
 XNA4 XA4 Q4 XAF AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPA4 XA4 Q4B XAF AVDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* CXB: fixed part 45u, equal to CXA's
-XCXBF XBN XBF cap_cmim w=5.7u l=5.7u m=45
-XCPCXBF XBF AVSS cparasitic c=18f
+* CXB: fixed part 48u, equal to CXA's
+XCXBF XBN XBF cap_cmim w=5.7u l=5.7u m=48
+XCPCXBF XBF AVSS cparasitic c=19.2f
 * bit Q0: 1u, switched on the far side
 XCXB0 XBN XB0 cap_cmim w=5.7u l=5.7u
 XCPCXB0 XB0 AVSS cparasitic c=0.4f

@@ -251,7 +251,11 @@ Repairs asked by the review of the drawn core and the model's first cut
      - test or run and result
    * - 1
      - equal frequency steps (R16)
-     - open (signoff/pending, fbr-equal-steps): the FBRs are to be drawn again
+     - FBRs drawn again, one unit a column between AVSS fences (doc/design-notes.md, "The
+       FBRs drawn again for equal steps"): factors over F = 0 to 7 within 0.264 % (full) and
+       0.292 % (half) at tt, F = 0 against F = 7 within 0.1 % at every corner (rows
+       fbr_step_f0, fbrh_step_f0); C from 535u to 562u; the model's row over the codes and
+       make codes on the new drawing: open (signoff/pending, fbr-equal-steps)
    * - 2
      - capacitor strays guessed
      - open (signoff/pending, layout-flagic_caps)

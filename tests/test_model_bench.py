@@ -33,8 +33,8 @@ Cw1 A
     netlist.write_text(fbr + (ROOT / "cells/flagic_caps.spice").read_text())
     monkeypatch.setattr(bench, "NETLIST", str(netlist))
     got = bench.netlist_parameters()
-    assert got["CA_U"] == got["CB_U"] == 535
-    assert (got["CD_U"], got["CE_U"], got["CXF_U"], got["CXBF_U"]) == (30, 44, 45, 45)
+    assert got["CA_U"] == got["CB_U"] == 562
+    assert (got["CD_U"], got["CE_U"], got["CXF_U"], got["CXBF_U"]) == (30, 44, 48, 48)
     assert got["CQOFF"] == pytest.approx(0.4e-15)
     assert got["CFAB"] == pytest.approx(2e-14)
     assert got["CHAB"] == pytest.approx(2e-15)

@@ -37,8 +37,8 @@ switches' gates and n-wells run from a switch rail (VSW) that follows VCM, not A
 ```
 
 w0 = G/C with G = 4 fclk C_R and C_R = (F + 1) C_Ru; 1/Q = Cx/C with Cx = 90u + 2u x code (the
-fixed parts of CXA and CXB, 45u each, and the Q bits), CE - CD = 14u damping like 14u more of Cx,
-and C = 535u (u = one 5.7 x 5.7 um cap_cmim unit, C_Ru = 2u).
+fixed parts of CXA and CXB, 48u each, and the Q bits), CE - CD = 14u damping like 14u more of Cx,
+and C = 562u (u = one 5.7 x 5.7 um cap_cmim unit, C_Ru = 2u).
 
 ## Results
 
@@ -91,8 +91,11 @@ with them (doc/design-notes.md, "The stops at the phase-2 edge").
 
 The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp 94.5 x 51.4 um
 with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
-(`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 89.8 x 76.0 um and half FBR
-59.8 x 76.0 um, effective conductance 1.033 to 1.047 of the ideal. The switch rail rejects AVDD
+(`signoff run signoff/flagic_opamp.toml`); bias 84.9 x 43.6 um; FBR 162.4 x 83.4 um and half FBR
+96.8 x 83.4 um, drawn one unit a column between AVSS fences so that every unit sees the same
+neighbours in every code: effective conductance 1.080 to 1.100 of the ideal over the corners at
+F = 7, and at F = 0 within 0.1 % of F = 7 (fbr_row; over all eight codes within 0.29 % at tt,
+fbr bench, sim). The switch rail rejects AVDD
 by 34.3 to 36.8 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim); through the
 10 us power-up ramp VSW stays above VCM and the op-amp outputs at every corner (startup, CI run
 10). doc/crossings.md holds the block benches at the crossings of the supply and temperature

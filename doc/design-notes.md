@@ -459,6 +459,40 @@ the schematic with its bottom-plate estimates read 1.0093 at tt. Area 89.84 x 76
   so a line now loads its driver with about 350 fF and VSW supplies about 15 uA to the drivers:
   the rail's current source went from 4 to 6 times its reference (30 uA).
 
+## The FBRs drawn again for equal steps (design review R16)
+
+- The drawing above gave each code its own strays: factor 1.0806 at F = 0 against 1.0389 at
+  F = 7 (f0 +3.5 % at F = 0). Cause (the review of the drawn core, from the extraction): couplings
+  between same-kind plates of neighbouring bit groups (39.5 fF in the full cell), which carry
+  charge only when one group of a pair is off.
+- Redrawn (layout/flagic_fbr.tcl): one unit a column in one common-centroid row (full cell
+  K3 K3 K3 K3 K2 K2 K1 K0 K0 K1 K2 K2 K3 K3 K3 K3, half K3 K3 K2 K0 K1 K2 K3 K3), every column the
+  same (its unit, a TopMetal2 line up across the top dummy row, a Metal4 line to the bus, 2-finger
+  NMOS and PMOS chains right above and below it), AVSS fences of Metal5 between the plates and of
+  TopMetal2 beside each top-plate line, each group's bus 16.2 um a unit on tracks 1.2 um apart
+  with AVSS shields. Couplings between groups: 3.8 fF in the full cell, 2.8 in the half.
+  Figures (fbr bench, `signoff sim signoff/flagic.toml fbr --corner C`): at tt the factors over
+  F = 0 to 7 are 1.08985 1.08886 1.09096 1.08936 1.09174 1.09129 1.09126 1.09054 (full) and
+  1.09161 1.0904 1.09181 1.09013 1.09331 1.0928 1.09188 1.09115 (half): spreads 0.264 % and
+  0.292 %, half over full within 0.105 %; F = 0 over F = 7 0.99937 / 0.99970 / 0.99976 /
+  0.99905 (full) and 1.00042 / 1.00063 / 1.00071 / 1.00024 (half) at tt / slow / slow_hot /
+  fast. At fast the half cell's spread over all eight codes is 0.317 %. Rows (signoff/
+  flagic_fbr.toml, flagic_fbrh.toml): fbr_step_f0, G(F = 0) over G(F = 7) within 0.997 to 1.003,
+  and the factor at F = 7 re-centred: 1.0900 / 1.0804 / 1.0808 / 1.0998 (full), 1.0906 / 1.0809
+  / 1.0814 / 1.1005 (half); DRC, LVS and rows pass.
+- Each fence checked by removing it: without the TopMetal2 fences the full cell's F = 0 over
+  F = 7 went from -0.06 % to +0.24 % and its spread to 0.305 % (fbr bench at tt); the Metal5
+  fence's removal predicts 0.294 % against 0.257 % from the extraction's couplings. A two-row
+  drawing with one group a column still coupled 14 fF (K1's columns held a unit and a dummy).
+  Shields at 0.48 um pitch added about 6 fF a unit (factor 1.133): tracks at 1.2 um.
+- The cost: plate strays to AVSS of 6.3 to 7.0 fF a unit (were 1.6 and 2.0), equal per unit
+  within 0.7 fF so that C absorbs them, hence the factor 1.09 against 1.04; the ends' node
+  capacitances about doubled (full cell A held 200.0 fF, B held 241.6 fF, A open 68.0 fF, B open
+  112.7 fF); area 162.4 x 83.4 um (full) and 96.8 x 83.4 um (half), about twice.
+- C sized again for the new factor: f0 goes as the square root of the full and half factors'
+  product, 1.0481 times the old at F = 7, so C from 535u to 562u (CA = CB) and the fixed parts of
+  CXA and CXB from 45u to 48u (Q at code 16 near 4 with CE - CD = 14u kept).
+
 ## Measurements as product code (flagic pattern, psr, psr-scale, thd, modes)
 
 benches/post.py is gone: its measurements are `flagic` subcommands with tests of known answer
