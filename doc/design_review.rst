@@ -281,7 +281,9 @@ Repairs asked by the review of the drawn core and the model's first cut
      - scratch low-pass steps at fast (doc/design-notes.md, "Low-pass pattern and the
        switches"): NMOS 3 times wider 0.524 mV, PMOS 3 times 0.586 mV, gates at AVDD 0.470 mV,
        against 0.537 mV; the growth after the step (1.48 to 1.65) stays in every variant, so it
-       is not the NMOS's cut-off. alternation_lp's fourth attempt, pending at 0.524 mV best
+       is not the NMOS's cut-off. With the FBRs drawn again for equal steps (item 1) the
+       pattern fell in every mode: low-pass 0.262 / 0.207 / 0.216 / 0.313 mV (CI run 11),
+       alternation_lp met
    * - 7
      - Makefile's layout dependencies; port table; one step finder; one SPICE number parser;
        flagic overload on a truncated file; documents

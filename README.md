@@ -51,43 +51,46 @@ sim signoff/flagic.toml BENCH --corner C` of the committed circuit. The model's 
 marked as the model's. signoff/pending lists every row not met and every part not built, with
 its reason.
 
-The table is CI run 10: a clean-clone `.ci/run` of commit bf6bd98 (2026-12-25 from 12:33, the
-machine otherwise idle), green (exit 0, SIGNOFF OPEN: every row met but alternation_lp at fast,
-which is pending after three attempts; every drawn cell PASS; the four faults caught), 2291 s
-in all (38.2 minutes, budget 45), 2270 s of them flagic.toml's; its records took 252.4
-CPU-minutes of ngspice (.ci/run prints each record's CPU, and names the records that a bench
-took from another's).
+The table is CI run 11: a clean-clone `.ci/run` of commit d52055b (2026-12-25 from 14:00), with
+the FBRs drawn again for equal steps and C sized again. Every row was met, the four faults caught
+and every drawn cell PASS, but the run ended SIGNOFF FAIL (exit 2) on one item: the pending row
+alternation_lp, which the run found met. The row was removed in the next commit, and `make
+signoff` run again on CI run 11's tree with its records kept (build/records: the command
+benches took their records from the first run, the plain decks ran again): SIGNOFF PASS for
+flagic.toml and every drawn cell. flagic.toml took 2594 s in CI run 11, beside three scratch
+ngspice runs of another piece of work; its CPU table was lost to the second run (its folder is
+emptied first). A clean-clone CI of the fixed commit has not run. CI run 10 (commit bf6bd98,
+the FBRs of the first drawing, the machine otherwise idle): green in 2291 s, 38.2 minutes,
+252.4 CPU-minutes of records (doc/ci_cpu.md).
 
 | row | figure | limit | result (tt / slow / slow_hot / fast) | bench |
 |---|---|---|---|---|
-| typical_f0 | f0, band-pass, F = 7, Q code 16 | 19.4 to 20.6 kHz | **20042.7 Hz** (Q 3.984), tt only | typical, extracted |
-| f0_mismatch | f0 over 5 mismatch samples, tt | 19.4 to 20.6 kHz | 20028.9 to 20078.4 Hz | typical, extracted |
-| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20046.4 / 19975.3 / 19963.1 / 20138.0 Hz (code 16 at each) | trim, 35 us records, extracted |
-| q_trimmed | Q after trim | 3.8 to 4.2 | 3.993 / 3.980 / 3.978 / 4.009 | trim, extracted |
-| q_untrimmed (printed) | Q at code 16 at the trim's conditions | - | 3.993 / 3.983 / 3.983 / 4.001 | trim, extracted |
-| phase_margin | worst of 32 held-clock loops | >= 55 deg | 62.51 / 63.89 / 61.84 / 59.88 deg (no loop unmeasured; DC points within 0.83 mV of VCM) | pm, extracted |
-| bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 us at every corner | startup, extracted bias |
-| psr | gain at f0 over gain from AVDD | >= 40 dB | 56.13 / 61.00 / 58.74 / 47.91 dB | psrr, extracted |
-| supply_current | mean AVDD current, tt | <= 300 uA | 197.3 uA | idd (psrr's quiet record), extracted |
-| model_f0 | model's f0 against the transistors' | <= 1.5 % | 0.087 / 0.129 / 0.072 / 0.067 % (the model's f0 20025.2 / 19946.9 / 19946.0 / 20113.2 Hz) | model, psrr's step records |
+| typical_f0 | f0, band-pass, F = 7, Q code 16 | 19.4 to 20.6 kHz | **20052.1 Hz** (Q 4.094), tt only | typical, extracted |
+| f0_mismatch | f0 over 5 mismatch samples, tt | 19.4 to 20.6 kHz | 20020.5 to 20071.0 Hz | typical, extracted |
+| f0 | trimmed f0 | 19.4 to 20.6 kHz | 20066.2 / 19897.5 / 19893.5 / 20239.3 Hz (code 18 / 18 / 18 / 18) | trim, 35 us records, extracted |
+| q_trimmed | Q after trim | 3.8 to 4.2 | 3.988 / 3.975 / 3.974 / 3.959 | trim, extracted |
+| q_untrimmed (printed) | Q at code 16 at the trim's conditions | - | 4.102 / 4.098 / 4.098 / 4.136 | trim, extracted |
+| phase_margin | worst of 32 held-clock loops | >= 55 deg | 62.10 / 63.49 / 61.46 / 59.37 deg (DC points within 0.83 mV of VCM) | pm, extracted |
+| bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 / 0 / 0 / 0 us | startup, extracted bias |
+| psr | gain at f0 over gain from AVDD | >= 40 dB | 55.41 / 59.15 / 58.68 / 47.41 dB | psrr, extracted |
+| supply_current | mean AVDD current, tt | <= 300 uA | 206.9 uA | idd (psrr's quiet record), extracted |
+| model_f0 | model's f0 against the transistors' | <= 1.5 % | 0.350 / 0.354 / 0.297 / 0.394 % (the model's f0 19981.9 / 19812.3 / 19815.8 / 20178.5 Hz) | model, psrr's step records |
 | logic_bench, logic_reset | failures; unknown outputs after reset | 0 | 0; 0 | logic (Icarus) |
 | flow_setup_slack, flow_hold_slack, flow_violations | slow and fast, 5 % derate | >= 0 ns; 0 | 79.18 ns, 0.124 ns; 0 | flow (OpenROAD) |
-| thd (stretch) | 500 mVpp, band-pass, 20 kHz, tt | < -50 dBc | -72.7 dBc (fundamental 455.1 mV) | thd, extracted |
-| noise (stretch) | 100 Hz to 50 kHz, an ESTIMATE from .noise and sampled kT/C, tt | < 200 uVrms | 103.2 uVrms (estimate) | noise, extracted |
+| thd (stretch) | 500 mVpp, band-pass, 20 kHz, tt | < -50 dBc | -68.6 dBc (fundamental 469.1 mV) | thd, extracted |
+| noise (stretch) | 100 Hz to 50 kHz with the noise above fclk/2 folded in, an ESTIMATE from .noise, tt | < 200 uVrms | 108.8 uVrms (estimate) | noise, extracted |
 
-Project rows (design reviews), CI run 10, extracted: the half-clock pattern at VOUT in
-band-pass, low-pass, high-pass and notch, tt / slow / slow_hot / fast: 0.291 / 0.455 / 0.189 /
-0.311, 0.232 / 0.382 / 0.135 / 0.243, 0.242 / 0.389 / 0.137 / 0.247, 0.353 / **0.537** / 0.255 /
-0.395 mV (row 0.5 mV; low-pass at fast missed and pending); in band-pass over the five mismatch
-samples at tt 0.245 to 0.302 mV (typical). Every mode has the shape of the mode table
-(mode_shape_errors 0). The notch is -49.7 / -42.3 / -47.6 / -52.4 dB deep at f0 at F = 7 (psrr).
-pm's DC points 0.32 to 0.83 mV off VCM (row 50 mV). CB over CA 1.000 (caps, schematic). Through
-a 1 ms supply ramp VSW stays 0.20 to 0.47 V above the switched signals once AVDD passes 1 V
-(row vsw_slow_ramp, startup). VOUT is within 0.1 mV of its end-of-phase value from 421.4 /
-380.7 / 374.1 / 409.7 ns into each 500 ns phase, and 184.7 / 81.6 / 36.9 / 133.2 uV from it at
-400 ns (flagic valid on psrr's band-pass step). At tt psrr's high-pass and notch records stopped
-at reltol 3e-4 at the phase-2 edge and ran again at 1e-4 to their end, the notch's quiet twin
-with them (doc/design-notes.md, "The stops at the phase-2 edge").
+Project rows (design reviews), CI run 11, extracted: the half-clock pattern at VOUT in band-pass,
+low-pass, high-pass and notch, tt / slow / slow_hot / fast: 0.223 / 0.262 / 0.211 / 0.243, 0.170 /
+0.207 / 0.155 / 0.183, 0.174 / 0.216 / 0.153 / 0.180, 0.276 / 0.313 / 0.278 / 0.306 mV (row
+0.5 mV; with the first drawing the low-pass read 0.537 mV at fast); in band-pass over the five
+mismatch samples at tt 0.185 to 0.264 mV (typical). Every mode has the shape of the mode table.
+The notch is -41.1 / -42.9 / -48.6 / -41.1 dB deep at f0 at F = 7 (psrr; CE - CD not tuned
+again for the new drawing). pm's DC points within 0.83 mV of VCM (row 50 mV). CB over CA 1.000
+(caps, schematic). Through a 1 ms supply ramp VSW stays 0.20 to 0.47 V above the switched
+signals once AVDD passes 1 V (row vsw_slow_ramp, startup). VOUT is within 0.1 mV of its
+end-of-phase value from 418.5 / 351.1 / 396.2 / 413.1 ns into each 500 ns phase, and 158.7 /
+58.0 / -80.7 / 144.4 uV from it at 400 ns (flagic valid on psrr's band-pass step).
 
 The drawn blocks pass DRC, LVS and their rows in their own configurations: op-amp 94.5 x 51.4 um
 with CC 48.4u x 40u, GBW at least 5.73 MHz over the corners, A0 80.0 dB
@@ -98,7 +101,7 @@ F = 7, and at F = 0 within 0.1 % of F = 7 (fbr_row; over all eight codes within 
 fbr bench, sim). The switch rail rejects AVDD
 by 34.3 to 36.8 dB and draws 18.8 to 21.9 uA over the corners (vsw bench, sim); through the
 10 us power-up ramp VSW stays above VCM and the op-amp outputs at every corner (startup, CI run
-10). doc/crossings.md holds the block benches at the crossings of the supply and temperature
+11). doc/crossings.md holds the block benches at the crossings of the supply and temperature
 ranges.
 
 ![band-pass step at typical](doc/typical_step.png)

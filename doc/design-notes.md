@@ -493,6 +493,16 @@ the schematic with its bottom-plate estimates read 1.0093 at tt. Area 89.84 x 76
   product, 1.0481 times the old at F = 7, so C from 535u to 562u (CA = CB) and the fixed parts of
   CXA and CXB from 45u to 48u (Q at code 16 near 4 with CE - CD = 14u kept).
 
+- The whole filter on the new drawing (CI run 11, clean clone of d52055b, extracted): every row
+  met; the half-clock patterns fell in every mode, the low-pass at fast from 0.537 to 0.313 mV
+  (alternation_lp met at every corner after four attempts on the first drawing), band-pass
+  0.353 to 0.276 mV at fast. Which part of the drawing removed it (the equal neighbours, the
+  fences, the symmetric strays of the top and bottom plates) was not isolated. Also moved: Q at
+  code 16 at tt 3.984 to 4.094 (trim code 18 at every corner), psr at fast 47.91 to 47.41 dB,
+  pm at fast 59.88 to 59.37 deg, the AVDD current 197.3 to 206.9 uA, the notch at F = 7 -49.7 to
+  -41.1 dB at tt (CE - CD = 14u not tuned again), thd -72.7 to -68.6 dBc, model_f0 0.07 to 0.13 %
+  before, 0.30 to 0.39 % now (the model's own tables at F = 7 from the block runs).
+
 ## Measurements as product code (flagic pattern, psr, psr-scale, thd, modes)
 
 benches/post.py is gone: its measurements are `flagic` subcommands with tests of known answer
