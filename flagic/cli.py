@@ -184,6 +184,14 @@ def _ring(path: str, args: argparse.Namespace):
         return fit_record(rec.t, rec.x, args.fs, args.t0, start)
 
 
+def _last_transient(path: str):
+    """The last transient plot of a raw file (its first vector is time)."""
+    plots = [p for p in read_raw(path) if p.names and p.names[0].lower() == "time"]
+    if not plots:
+        raise MeasureError("no transient plot in the record")
+    return plots[-1]
+
+
 def run(args: argparse.Namespace) -> Figures:
     out = Figures()
     if args.command == "ring":
@@ -218,16 +226,10 @@ def run(args: argparse.Namespace) -> Figures:
         out.extend(thd(load(args.raw, args.vector, args.vin), args.fs, args.f))
     elif args.command == "overload":
         with blame(args.raw):
-            plots = [p for p in read_raw(args.raw) if p.names and p.names[0].lower() == "time"]
-            if not plots:
-                raise MeasureError("no transient plot in the record")
-            out.extend(overload(plots[-1], args.fs))
+            out.extend(overload(_last_transient(args.raw), args.fs))
     elif args.command == "supply":
         with blame(args.raw):
-            plots = [p for p in read_raw(args.raw) if p.names and p.names[0].lower() == "time"]
-            if not plots:
-                raise MeasureError("no transient plot in the record")
-            out.extend(supply(plots[-1], args.fs, args.t1, args.t2))
+            out.extend(supply(_last_transient(args.raw), args.fs, args.t1, args.t2))
     elif args.command == "valid":
         rec = load(args.raw, args.vector, args.vin)
         with blame(args.raw):
