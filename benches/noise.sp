@@ -23,7 +23,7 @@ noise v(vout) vtone dec 20 500k 200meg
 setplot noise4
 let vf = 1e6*onoise_total*sqrt(50k/500k)
 echo "vn_fold_uvrms = $&vf"
-let vt = 1e6*sqrt(noise2.onoise_total*noise2.onoise_total + onoise_total*onoise_total*50k/500k)
+let vt = sqrt(1e12*noise2.onoise_total*noise2.onoise_total + vf*vf)
 echo "vn_uvrms_estimate = $&vt"
 .endc
 .end

@@ -238,6 +238,13 @@ def side_by_side(jobs, twins=()):
         return list(pool.map(lambda job: record(*job), jobs))
 
 
+def at_tight(job, name=None):
+    """record()'s arguments for job (name, params, tran[, header[, options[, chain[, saves]]]])
+    at TIGHT, under name (job's own by default)."""
+    header = job[3] if len(job) > 3 else None
+    return (name or job[0], job[1], job[2], header, TIGHT, 1, *job[6:7])
+
+
 TWIN_OF = {}     # a record's name -> its twin's job, for the pairs that side_by_side is given
 EARLY = []       # threads running a twin again at TIGHT beside its partner's own rerun
 
@@ -247,8 +254,7 @@ def start_twin(name):
     name TWIN_tight, beside name's own rerun: as_twins then finds it by its content."""
     job = TWIN_OF.get(name)
     if job is not None:
-        thread = threading.Thread(target=record, args=(f"{job[0]}_tight", job[1], job[2], None,
-                                                       TIGHT, 1, *job[6:7]))
+        thread = threading.Thread(target=record, args=at_tight(job, f"{job[0]}_tight"))
         thread.start()
         EARLY.append(thread)
 
@@ -263,7 +269,7 @@ def as_twins(jobs, raws, pair):
         if log.exists():               # its first run's log, for the CPU it took
             log.rename(RUN / f"{jobs[i][0]}.first.txt")
         raws = list(raws)
-        raws[i] = record(*jobs[i][:3], None, TIGHT, 1, *jobs[i][6:7])
+        raws[i] = record(*at_tight(jobs[i]))
     return raws
 
 
