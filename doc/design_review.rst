@@ -321,3 +321,8 @@ Repairs asked by the review of the drawn core and the model's first cut
        CI run 10 in doc/ci_cpu.md: 252.4 CPU-minutes, about 268 with flagic_caps' estimate and
        the second model fault; CI run 10 38.2 minutes, about 49 at CI run 9's slower speed
        (packing 6.7 of 8 cores)
+   * - 9
+     - supply rejection's VCM source unstated
+     - the datasheet's VCM pin row and the README's psr row name the fixture's source
+       (benches/fixture.inc): 50 Ohm with 1 nF at the pin; a higher source impedance lowers
+       the supply rejection

@@ -72,7 +72,7 @@ the FBRs of the first drawing, the machine otherwise idle): green in 2291 s, 38.
 | q_untrimmed (printed) | Q at code 16 at the trim's conditions | - | 4.102 / 4.098 / 4.098 / 4.136 | trim, extracted |
 | phase_margin | worst of 32 held-clock loops | >= 55 deg | 62.10 / 63.49 / 61.46 / 59.37 deg (DC points within 0.83 mV of VCM) | pm, extracted |
 | bias_startup | bias within 10 % after the 10 us ramp | <= 20 us | 0 / 0 / 0 / 0 us | startup, extracted bias |
-| psr | gain at f0 over gain from AVDD | >= 40 dB | 55.41 / 59.15 / 58.68 / 47.41 dB | psrr, extracted |
+| psr | gain at f0 over gain from AVDD, VCM from 50 Ohm with 1 nF at the pin | >= 40 dB | 55.41 / 59.15 / 58.68 / 47.41 dB | psrr, extracted |
 | supply_current | mean AVDD current, tt | <= 300 uA | 206.9 uA | idd (psrr's quiet record), extracted |
 | model_f0 | model's f0 against the transistors' | <= 1.5 % | 0.350 / 0.354 / 0.297 / 0.394 % (the model's f0 19981.9 / 19812.3 / 19815.8 / 20178.5 Hz) | model, psrr's step records |
 | logic_bench, logic_reset | failures; unknown outputs after reset | 0 | 0; 0 | logic (Icarus) |

@@ -24,7 +24,7 @@ The macro's pins, with their levels:
 |---|---|---|---|
 | AVDD, AVSS | supply | 3.3 V, 0 | analog supply and the one ground (substrate) |
 | DVDD | supply | 1.2 V | input side of the level shifters only |
-| VCM | in | AVDD/2 | mid-rail reference, clean of AVDD ripple; the filter's AC ground |
+| VCM | in | AVDD/2 | mid-rail reference, clean of AVDD ripple; the filter's AC ground; the supply-rejection figures hold with VCM driven from 50 Ohm with 1 nF at the pin, and a higher source impedance lowers the supply rejection |
 | VIN | in | see the mode table | from the sensor pins |
 | VOUT | out | VCM +/- 0.6 V | to the ADC (about 5 pF); op-amp A1's output |
 | CLK | in | DVDD | 1 MHz, 50 %; phase 1 while high |
